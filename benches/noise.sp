@@ -1,0 +1,25 @@
+firmchop noise bench: .noise with the clock held high, an estimate of the chopped noise at 200 kHz
+.include ../cells/firmchop.spice
+
+vdd vdd 0 {vdd}
+vref ref 0 {vdd/2}
+vsrc src ref dc 0 ac 1
+* source resistance kept, its noise left out
+rsrc src inp 1k noisy=0
+vclk clk 0 {vdd}
+
+xdut inp ref out clk vdd 0 firmchop
+
+rload out ref 10k
+cload out ref 50p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+noise v(out,ref) vsrc dec 20 1k 1meg
+setplot noise1
+wrdata noise.dat inoise_spectrum
+.endc
+.end

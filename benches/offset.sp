@@ -1,0 +1,38 @@
+firmchop offset bench: input at the common mode, then a 1 mV step
+.include ../cells/firmchop.spice
+
+.param period=5u
+
+vdd vdd 0 {vdd}
+vref ref 0 {vdd/2}
+* zero for 45 periods, then 1 mV in the middle of a half period
+vsrc src ref pwl(0 0 226.25u 0 226.27u 1m)
+rsrc src inp 1k
+
+vclk clkgen 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+rclk clkgen clk 100
+
+xdut inp ref out clk vdd 0 firmchop
+
+rload out ref 10k
+cload out ref 50p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save out ref src clkgen
+
+* clock held low at the operating point
+op
+let vout = v(out) - v(ref)
+wrdata held.dat vout
+
+tran 20n 306u
+let vout = v(out) - v(ref)
+let vin = v(src) - v(ref)
+let clk = v(clkgen)
+wrdata offset.dat vout vin clk
+.endc
+.end

@@ -1,0 +1,48 @@
+.subckt chopper a b ya yb ck vdd vss
+
+* clock input
+xnin ck_inv ck vss vss sg13_hv_nmos w=1u l=0.6u  $ small load on ck
+xpin ck_inv ck vdd vdd sg13_hv_pmos w=3u l=0.5u  $ trip point at mid-supply
+xnbuf ck_buf ck_inv vss vss sg13_hv_nmos w=1u l=0.6u  $ parity stage, light load
+xpbuf ck_buf ck_inv vdd vdd sg13_hv_pmos w=3u l=0.5u  $ equal rise and fall
+
+* phase drivers
+xnpre1 drive1 ck_buf vss vss sg13_hv_nmos w=1u l=0.6u  $ fanout about four
+xppre1 drive1 ck_buf vdd vdd sg13_hv_pmos w=3u l=0.5u  $ equal rise and fall
+xnpre2 drive2 ck_inv vss vss sg13_hv_nmos w=1u l=0.6u  $ same as drive1
+xppre2 drive2 ck_inv vdd vdd sg13_hv_pmos w=3u l=0.5u  $ same as drive1
+
+* The weak latch holds drive1 and drive2 in step. Without it the parity stage skews
+* the phases, and the switch overlap then differs between the two clock edges.
+xnlatch1 drive1 drive2 vss vss sg13_hv_nmos w=0.5u l=0.6u  $ half the pre-driver
+xplatch1 drive1 drive2 vdd vdd sg13_hv_pmos w=1.5u l=0.5u  $ half the pre-driver
+xnlatch2 drive2 drive1 vss vss sg13_hv_nmos w=0.5u l=0.6u  $ half the pre-driver
+xplatch2 drive2 drive1 vdd vdd sg13_hv_pmos w=1.5u l=0.5u  $ half the pre-driver
+
+xnout1 phase1 drive1 vss vss sg13_hv_nmos w=4u l=0.6u  $ 0.3 pf, 0.4 ns edges
+xpout1 phase1 drive1 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2  $ equal rise and fall
+xnout2 phase2 drive2 vss vss sg13_hv_nmos w=4u l=0.6u  $ same as phase1
+xpout2 phase2 drive2 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2  $ same as phase1
+
+* The phases cross at mid-supply with no gap, which makes the fold and load switches
+* make-before-break. They conduct through one device type, whose thresholds sit on the
+* near side of the crossing, and their dc current must never meet an open switch.
+* The input switches at mid-supply break for about 0.3 ns, which their gate load tolerates.
+
+* straight, ck high
+xnsa a phase1 ya vss sg13_hv_nmos w=32u l=0.6u ng=4  $ 300 ohm at mid-supply, ss_hot
+xpsa a phase2 ya vdd sg13_hv_pmos w=32u l=0.5u ng=4  $ equal to nmos, feedthrough cancels
+xnsb b phase1 yb vss sg13_hv_nmos w=32u l=0.6u ng=4
+xpsb b phase2 yb vdd sg13_hv_pmos w=32u l=0.5u ng=4
+
+* crossed, ck low
+xnca a phase2 yb vss sg13_hv_nmos w=32u l=0.6u ng=4
+xpca a phase1 yb vdd sg13_hv_pmos w=32u l=0.5u ng=4
+xncb b phase2 ya vss sg13_hv_nmos w=32u l=0.6u ng=4
+xpcb b phase1 ya vdd sg13_hv_pmos w=32u l=0.5u ng=4
+
+* estimated wire loads, junction areas from the model defaults
+cw_phase1 phase1 vss 30f
+cw_phase2 phase2 vss 30f
+
+.ends chopper

@@ -1,0 +1,21 @@
+* firmchop floating class-ab control with its copy in the diode branch
+.subckt class_ab_control gp gn c1 c1n vbp vbn vdd vss
+
+* floating pair between gp and gn
+xcn gp vrn gn vss sg13_hv_nmos w=4u l=1u                 ; 6 uA, matches xrn2
+xcp gn vrp gp vdd sg13_hv_pmos w=10u l=1u                ; 6 uA, matches xrp2
+
+* copy between c1 and c1n, keeps the diode branch at gp and gn
+xcn_copy c1 vrn c1n vss sg13_hv_nmos w=4u l=1u
+xcp_copy c1n vrp c1 vdd sg13_hv_pmos w=10u l=1u
+
+* nmos stack: vgs(out n) + vgs(xcn) = vgs(xrn1) + vgs(xrn2)
+xsrcn vrn vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2       ; 6 uA, 2 units
+xrn2 vrn vrn xn vss sg13_hv_nmos w=4u l=1u
+xrn1 xn xn vss vss sg13_hv_nmos w=4u l=1u                ; one finger of the output nmos, iq ratio 10
+
+* pmos stack: vsg(out p) + vsg(xcp) = vsg(xrp1) + vsg(xrp2)
+xsrcp vrp vbn vss vss sg13_hv_nmos w=22u l=4u ng=4       ; 6 uA, 2 units
+xrp2 vrp vrp xp vdd sg13_hv_pmos w=10u l=1u
+xrp1 xp xp vdd vdd sg13_hv_pmos w=10u l=1u               ; one finger of the output pmos, iq ratio 10
+.ends class_ab_control

@@ -1,0 +1,9 @@
+* firmchop: chopper amplifier in a gain of 100
+.include opamp.spice
+.include divider.spice
+
+.subckt firmchop inp ref out clk vdd vss
+xamp inp fb out clk vdd vss opamp
+xdivider out fb ref vss divider
+cw_fb fb vss 30f                                         ; estimated wire load
+.ends firmchop

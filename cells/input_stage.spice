@@ -1,0 +1,35 @@
+* firmchop input stage: pmos pair, folded nmos cascodes, pmos cascode mirror
+.subckt input_stage ga gb f1 f2 s1 s2 m1 m2 t1 t2 c1 c1n gp gn vbp vbn vcp vcn vdd vss
+
+* tail, 16 units of vbp
+xtail tail vbp vdd vdd sg13_hv_pmos w=160u l=4u ng=16   ; 48 uA, l=4u for output resistance
+
+* input pair as a common-centroid quad, bulk on the tail to drop body effect
+xpa1 f1 ga tail tail sg13_hv_pmos w=80u l=1u ng=8        ; 24 uA a side, gm/id about 14 for gm1 330 uS
+xpa2 f1 ga tail tail sg13_hv_pmos w=80u l=1u ng=8
+xpb1 f2 gb tail tail sg13_hv_pmos w=80u l=1u ng=8
+xpb2 f2 gb tail tail sg13_hv_pmos w=80u l=1u ng=8
+
+* sinks, 12 units of vbn
+xsink1 f1 vbn vss vss sg13_hv_nmos w=137.5u l=4u ng=25 ; 12.5 units, branch current 12 uA at the fold node vds, 550 um2
+xsink2 f2 vbn vss vss sg13_hv_nmos w=137.5u l=4u ng=25
+
+* nmos cascodes after the fold chopper
+xncas1 c1n vcn s1 vss sg13_hv_nmos w=100u l=4u ng=10     ; 400 um2, vt mismatch is not chopped
+xncas2 gn vcn s2 vss sg13_hv_nmos w=100u l=4u ng=10
+
+* mirror, gate on the diode branch
+xmir1 m1 c1 vdd vdd sg13_hv_pmos w=20u l=1u ng=2         ; 12 uA, same density as the output pmos
+xmir2 m2 c1 vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+
+* pmos cascodes after the load chopper
+xpcas1 c1 vcp t1 vdd sg13_hv_pmos w=80u l=2u ng=8        ; 160 um2, vt mismatch is not chopped
+xpcas2 gp vcp t2 vdd sg13_hv_pmos w=80u l=2u ng=8
+
+* estimated wire loads
+cw_tail tail vss 30f
+cw_f1 f1 vss 40f
+cw_f2 f2 vss 40f
+cw_m1 m1 vss 20f
+cw_m2 m2 vss 20f
+.ends input_stage

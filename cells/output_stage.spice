@@ -1,0 +1,13 @@
+* firmchop class-ab output stage with miller compensation
+.subckt output_stage gp gn out vdd vss
+
+xop out gp vdd vdd sg13_hv_pmos w=100u l=1u ng=10        ; 60 uA quiescent, mirror density, sources 150 uA at 150 mV
+xon out gn vss vss sg13_hv_nmos w=40u l=1u ng=10         ; 60 uA quiescent, vgt about 0.18 V keeps gn above the cascode
+
+* miller capacitors, top plate on the gate nodes
+xccp gp out cap_cmim w=89.4u l=89.4u                     ; 12 pF, gbw 2 MHz with gp and gn together
+xccn gn out cap_cmim w=89.4u l=89.4u                     ; 12 pF
+
+* estimated wire loads
+cw_out out vss 100f
+.ends output_stage

@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A record or a check that gives no figure."""

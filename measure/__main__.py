@@ -1,0 +1,58 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import MeasureError, benches
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def parser():
+    top = Parser(prog="python3 -m measure")
+    choices = top.add_subparsers(dest="bench", required=True, parser_class=Parser)
+
+    for name in ("main", "offset", "gain"):
+        bench = choices.add_parser(name)
+        bench.add_argument("--skip", type=int, default=15, help="periods left out after the start")
+        bench.add_argument("--count", type=int, default=30, help="periods averaged")
+    choices.choices["gain"].add_argument("--ideal", type=float, default=benches.NOMINAL_GAIN, help="ideal gain")
+
+    for name in ("loop", "noise", "swing", "startup"):
+        choices.add_parser(name)
+    return top
+
+
+def main(argv=None, environ=None):
+    environ = os.environ if environ is None else environ
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        options = vars(parser().parse_args(argv))
+        bench = options.pop("bench")
+        if options.get("skip", 0) < 0 or options.get("count", 1) < 1:
+            raise MeasureError("--skip must be at least 0 and --count at least 1")
+        directory = environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise MeasureError("SIGNOFF_DIR is not set")
+
+        with np.errstate(all="raise"):
+            figures = getattr(benches, bench)(directory, **options)
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except Exception as error:
+        reason = str(error) if isinstance(error, MeasureError) else f"{type(error).__name__}: {error}"
+        print(f"measure {' '.join(argv)}: {' '.join(reason.split())}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {float(value):.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

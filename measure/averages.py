@@ -1,0 +1,28 @@
+import numpy as np
+
+from . import MeasureError
+
+
+def trapezoid(x, y):
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+
+
+def window_average(time, values, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} s to {stop:g} s lies outside the record")
+
+    first = np.searchsorted(time, start, side="right")
+    last = np.searchsorted(time, stop, side="left")
+    t = np.concatenate(([start], time[first:last], [stop]))
+    y = np.concatenate(([np.interp(start, time, values)], values[first:last], [np.interp(stop, time, values)]))
+    return trapezoid(t, y) / (stop - start)
+
+
+def period_average(time, values, edges, first, count):
+    if first < 0 or first + count >= len(edges):
+        raise MeasureError(f"periods {first} to {first + count} wanted, the record has {max(len(edges) - 1, 0)}")
+    return window_average(time, values, edges[first], edges[first + count])
+
+
+def period_averages(time, values, edges):
+    return np.array([window_average(time, values, start, stop) for start, stop in zip(edges[:-1], edges[1:])])

@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from test_measure_common import (PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, figures, garble,
+                                 rising_times, run_command, run_in_process, write_record)
+
+GAIN = 97.0
+OFFSET = 12e-6
+DRIFT = 20.0
+HELD = 0.15
+PEDESTAL = 5e-6
+
+
+def offset_middle(rising, step):
+    before = int(np.sum(rising <= step))
+    return (rising[before - 31] + rising[before - 1]) / 2
+
+
+def step_middle(rising, step):
+    before = int(np.sum(rising <= step))
+    return (rising[before + 10] + rising[before + 15]) / 2
+
+
+def expected(rising, step, offset=OFFSET, edges=None):
+    """Figures for windows on the given edges, the drift being 0 in the middle of the true offset window."""
+    edges = rising if edges is None else edges
+    output_offset = GAIN * (PEDESTAL + offset) + DRIFT * (offset_middle(edges, step) - offset_middle(rising, step))
+    measured = GAIN + DRIFT * (step_middle(edges, step) - offset_middle(edges, step)) / 1e-3
+    return (output_offset / measured - PEDESTAL) * 1e6, HELD / measured * 1e6
+
+
+def write_offset(directory, edges=64, after=46, gain=GAIN, offset=OFFSET, falling_clock=False):
+    rising = rising_times(edges)
+    step = rising[after] + 1e-6
+    time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=[step - 5e-9, step + 5e-9])
+    square = chop_square(time, rising)
+    middle_offset = offset_middle(rising, step)
+
+    source = np.interp(time, [step - 5e-9, step + 5e-9], [PEDESTAL, PEDESTAL + 1e-3])
+    output = gain * (source + offset) + 20e-3 * square + DRIFT * (time - middle_offset)
+    clock = 1.65 - 1.65 * square if falling_clock else 1.65 + 1.65 * square
+    write_record(directory / "offset.dat", {"time": time, "vout": output, "vin": source, "clk": clock})
+    write_record(directory / "held.dat", {"v(ref)": [1.65, 1.5], "vout": [-0.3, HELD]})
+    return rising, step
+
+
+def test_known_answer(tmp_path):
+    rising, step = write_offset(tmp_path)
+    result = figures(run_command("offset", tmp_path))
+    vos, held = expected(rising, step)
+    assert list(result) == ["vos_uv", "held_uv"]
+    assert result["vos_uv"] == pytest.approx(vos, abs=1e-4)
+    assert result["held_uv"] == pytest.approx(held, abs=1e-3)
+    assert result["vos_uv"] == pytest.approx(11.5, abs=0.1)
+
+
+def test_negative_offset_keeps_its_sign(tmp_path):
+    rising, step = write_offset(tmp_path, offset=-OFFSET)
+    result = figures(run_in_process("offset", tmp_path))
+    assert result["vos_uv"] == pytest.approx(expected(rising, step, offset=-OFFSET)[0], abs=1e-4)
+    assert result["vos_uv"] < -11
+
+
+def test_inverted_clock_moves_the_windows(tmp_path):
+    rising, step = write_offset(tmp_path, falling_clock=True)
+    result = figures(run_in_process("offset", tmp_path))
+    assert result["vos_uv"] == pytest.approx(expected(rising, step, edges=rising + 0.5 * PERIOD)[0], abs=1e-4)
+    assert abs(result["vos_uv"] - expected(rising, step)[0]) > 0.1
+
+
+def test_later_step_keeps_the_window_before_it(tmp_path):
+    rising, step = write_offset(tmp_path, edges=70, after=52)
+    result = figures(run_in_process("offset", tmp_path))
+    assert result["vos_uv"] == pytest.approx(expected(rising, step)[0], abs=1e-4)
+
+
+@pytest.mark.parametrize("gain", [0.0, 85.0, 115.0, -GAIN])
+def test_step_gain_out_of_range(tmp_path, gain):
+    write_offset(tmp_path, gain=gain)
+    assert_no_figure(run_in_process("offset", tmp_path), "step gain")
+
+
+def test_dead_amplifier(tmp_path):
+    write_offset(tmp_path)
+    table = np.loadtxt(tmp_path / "offset.dat", skiprows=1)
+    write_record(tmp_path / "offset.dat", {"time": table[:, 0], "vout": 0.0, "vin": table[:, 2], "clk": table[:, 3]})
+    assert_no_figure(run_in_process("offset", tmp_path))
+
+
+def test_too_few_periods_before_the_step(tmp_path):
+    write_offset(tmp_path, after=44)
+    assert_no_figure(run_in_process("offset", tmp_path), "45 needed")
+
+
+def test_too_few_periods_after_the_step(tmp_path):
+    write_offset(tmp_path, edges=61)
+    assert_no_figure(run_in_process("offset", tmp_path), "after the step")
+
+
+def test_no_step(tmp_path):
+    rising = rising_times(64)
+    time = chop_grid(rising, rising[-1] + 3e-6)
+    write_record(tmp_path / "offset.dat", {"time": time, "vout": 1e-3, "vin": 0.0,
+                                           "clk": 1.65 + 1.65 * chop_square(time, rising)})
+    write_record(tmp_path / "held.dat", {"v(ref)": [1.65], "vout": [HELD]})
+    assert_no_figure(run_in_process("offset", tmp_path), "never steps")
+
+
+@pytest.mark.parametrize("name", ["offset.dat", "held.dat"])
+def test_missing_file(tmp_path, name):
+    write_offset(tmp_path)
+    (tmp_path / name).unlink()
+    assert_no_figure(run_command("offset", tmp_path) if name == "held.dat" else run_in_process("offset", tmp_path),
+                     name)
+
+
+@pytest.mark.parametrize("name, column", [("offset.dat", "vout"), ("offset.dat", "vin"), ("offset.dat", "clk"),
+                                          ("held.dat", "vout")])
+def test_missing_column(tmp_path, name, column):
+    write_offset(tmp_path)
+    drop_column(tmp_path / name, column)
+    assert_no_figure(run_in_process("offset", tmp_path), column)
+
+
+@pytest.mark.parametrize("name", ["offset.dat", "held.dat"])
+def test_garbled_line(tmp_path, name):
+    write_offset(tmp_path)
+    garble(tmp_path / name)
+    assert_no_figure(run_in_process("offset", tmp_path), "line")
