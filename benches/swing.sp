@@ -25,9 +25,17 @@ set high_value = "$&high"
 alterparam vin=-50m
 reset
 op
+let low = v(out)
+let supply = v(vdd)
+set low_value = "$&low"
+set supply_value = "$&supply"
+
+* a plot of its own, so that vdd is a column and not the scale
+setplot new
+let point = 0
+let vdd = $supply_value
 let out_high = $high_value
-let out_low = v(out)
-let vdd = v(vdd)
+let out_low = $low_value
 wrdata swing.dat vdd out_high out_low
 .endc
 .end

@@ -11,16 +11,16 @@ xpb1 f2 gb tail tail sg13_hv_pmos w=80u l=1u ng=8
 xpb2 f2 gb tail tail sg13_hv_pmos w=80u l=1u ng=8
 
 * sinks, 12 units of vbn
-xsink1 f1 vbn vss vss sg13_hv_nmos w=137.5u l=4u ng=25 ; 12.5 units, branch current 12 uA at the fold node vds, 550 um2
-xsink2 f2 vbn vss vss sg13_hv_nmos w=137.5u l=4u ng=25
+xsink1 f1 vbn vss vss sg13_hv_nmos w=275u l=8u ng=50   ; 12.5 units, l=8u keeps gds near 1.5 uS at the fold node
+xsink2 f2 vbn vss vss sg13_hv_nmos w=275u l=8u ng=50
 
 * nmos cascodes after the fold chopper
-xncas1 c1n vcn s1 vss sg13_hv_nmos w=100u l=4u ng=10     ; 400 um2, vt mismatch is not chopped
-xncas2 gn vcn s2 vss sg13_hv_nmos w=100u l=4u ng=10
+xncas1 c1n vcn s1 vss sg13_hv_nmos w=200u l=4u ng=20     ; 800 um2 and high gm/id, vt mismatch is not chopped
+xncas2 gn vcn s2 vss sg13_hv_nmos w=200u l=4u ng=20
 
 * mirror, gate on the diode branch
-xmir1 m1 c1 vdd vdd sg13_hv_pmos w=20u l=1u ng=2         ; 12 uA, same density as the output pmos
-xmir2 m2 c1 vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+xmir1 m1 c1 vdd vdd sg13_hv_pmos w=32u l=2u ng=4         ; 12 uA, output pmos density, l=2u for gds and matching
+xmir2 m2 c1 vdd vdd sg13_hv_pmos w=32u l=2u ng=4
 
 * pmos cascodes after the load chopper
 xpcas1 c1 vcp t1 vdd sg13_hv_pmos w=80u l=2u ng=8        ; 160 um2, vt mismatch is not chopped

@@ -1,7 +1,7 @@
 * firmchop class-ab output stage with miller compensation
 .subckt output_stage gp gn out vdd vss
 
-xop out gp vdd vdd sg13_hv_pmos w=100u l=1u ng=10        ; 60 uA quiescent, mirror density, sources 150 uA at 150 mV
+xop out gp vdd vdd sg13_hv_pmos w=160u l=2u ng=20        ; 60 uA quiescent at mirror density, sources 150 uA at 150 mV
 xon out gn vss vss sg13_hv_nmos w=40u l=1u ng=10         ; 60 uA quiescent, vgt about 0.18 V keeps gn above the cascode
 
 * miller capacitors, top plate on the gate nodes

@@ -22,7 +22,7 @@ def parser():
         bench.add_argument("--count", type=int, default=30, help="periods averaged")
     choices.choices["gain"].add_argument("--ideal", type=float, default=benches.NOMINAL_GAIN, help="ideal gain")
 
-    for name in ("loop", "noise", "swing", "startup"):
+    for name in ("loop", "noise", "swing", "startup", "noise_devices"):
         choices.add_parser(name)
     return top
 

@@ -1,6 +1,7 @@
 import numpy as np
 
 from . import MeasureError
+from .contributions import grouped, read_values
 from .averages import period_average, period_averages
 from .crossover import phase_margin, unity_crossover
 from .edges import rising_edges, settle_time, step_time
@@ -152,3 +153,11 @@ def startup(directory):
         ("settle_us", max(0.0, (edges[settled] - ramp_end) * 1e6)),
         ("bias_slow_pct", (slow / fast - 1) * 100),
     ]
+
+
+def noise_devices(directory):
+    values = read_values(f"{directory}/noise_devices.txt")
+    groups = grouped(values)
+    figures = [("vn_total_nv", values["inoise_spectrum"] * 1e9)]
+    figures += [(f"vn_{name}_nv", density * 1e9) for name, density in sorted(groups.items(), key=lambda item: -item[1])]
+    return figures

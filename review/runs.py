@@ -1,0 +1,97 @@
+"""Design review runs on the transistor netlist: python3 review/runs.py r1|r2|r6|r7."""
+
+import argparse
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "review/review.toml"
+OUT = ROOT / "build/review"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_hot_3v0"]
+FIGURE = re.compile(r"(\w+)=(-?[0-9.]+(?:e[+-]?[0-9]+)?)")
+
+# one gate shifted by 1 mV, in a test copy of the input stage
+SHIFTS = {
+    "ncas": ("xncas1 c1n vcn s1 vss", "xncas1 c1n vcn_shifted s1 vss", "vshift vcn_shifted vcn 1m"),
+    "pcas": ("xpcas1 c1 vcp t1 vdd", "xpcas1 c1 vcp_shifted t1 vdd", "vshift vcp_shifted vcp -1m"),
+}
+
+
+def simulate(bench, corner, out, *defines):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--out", str(out)]
+    for define in defines:
+        command += ["-D", define]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    line = next((line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")), None)
+    if result.returncode != 0 or line is None or "exited" in line:
+        sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    return {name: float(value) for name, value in FIGURE.findall(line)}
+
+
+def shifted_copy(case):
+    folder = OUT / "r1" / case
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in (ROOT / "cells").glob("*.spice"):
+        text = cell.read_text()
+        if cell.name == "input_stage.spice":
+            old, new, source = SHIFTS[case]
+            if old not in text:
+                sys.exit(f"input_stage.spice has no line starting '{old}'")
+            text = text.replace(old, new).replace(".ends input_stage", f"{source}\n.ends input_stage")
+        (folder / cell.name).write_text(text)
+    return folder.relative_to(ROOT)
+
+
+def r1(corners):
+    print("corner  case  vos_uv  shift_uv")
+    for corner in corners:
+        nominal = simulate("offset", corner, OUT / f"r1_nominal_{corner}")["vos_uv"]
+        print(f"{corner}  nominal  {nominal:.3f}")
+        for case in SHIFTS:
+            cells = shifted_copy(case)
+            vos = simulate("offset", corner, OUT / f"r1_{case}_{corner}", f"cells={cells}")["vos_uv"]
+            print(f"{corner}  {case}  {vos:.3f}  {vos - nominal:.3f}")
+
+
+def r2(corners):
+    for corner in corners:
+        figures = simulate("headroom", corner, OUT / f"r2_headroom_{corner}")
+        figures.update(simulate("open_loop", corner, OUT / f"r2_open_loop_{corner}"))
+        print(corner, " ".join(f"{name}={value:.4g}" for name, value in figures.items()))
+
+
+def r6(corners):
+    for options in ("reltol=1e-4 method=gear", "reltol=1e-5 method=gear"):
+        for corner in corners:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            figures = simulate("offset", corner, OUT / f"r6_{options.split()[0]}_{corner}", f"options={options}")
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            print(f"{corner}  {options}  vos_uv={figures['vos_uv']:.3f}  cpu_s={seconds:.1f}  "
+                  f"cpu_s_per_period={seconds / 61:.2f}")
+
+
+def r7(corners):
+    for corner in corners:
+        figures = simulate("noise_devices", corner, OUT / f"r7_{corner}")
+        print(corner, " ".join(f"{name}={value:.3g}" for name, value in figures.items()))
+
+
+def stress(corners):
+    for corner in corners:
+        figures = simulate("stress", corner, OUT / f"stress_{corner}")
+        print(corner, " ".join(f"{name}={value:.3g}" for name, value in figures.items()))
+
+
+if __name__ == "__main__":
+    runs = {"r1": (r1, ["tt", "ss_hot"]), "r2": (r2, CORNERS), "r6": (r6, ["tt"]), "r7": (r7, ["ss_hot"]),
+            "stress": (stress, ["ff_hot"])}
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", choices=runs)
+    parser.add_argument("--corner", action="append", help="in place of the run's own corners")
+    arguments = parser.parse_args()
+    function, corners = runs[arguments.run]
+    function(arguments.corner or corners)
