@@ -5,11 +5,11 @@
 xmp1 core core vdd vdd sg13_hv_pmos w=40u l=1u ng=4 ; length and density of the input pair at 6 uA
 xmp2 vbn core degen degen sg13_hv_pmos w=160u l=1u ng=16 ; four times xmp1, own well
 xrcore vdd degen vss rppd w=1u l=55u b=0 ; one unit, sets gm of xmp1
-xmn1 core vbn vss vss sg13_hv_nmos w=44u l=8u ng=8 ; two sink units
-xmn2 vbn vbn vss vss sg13_hv_nmos w=44u l=8u ng=8 ; two sink units
+xmn1 core vbn vss vss sg13_hv_nmos w=55u l=10u ng=10 ; two sink units
+xmn2 vbn vbn vss vss sg13_hv_nmos w=55u l=10u ng=10 ; two sink units
 
 * pmos source gate
-xmn3 vbp vbn vss vss sg13_hv_nmos w=44u l=8u ng=8 ; two sink units, 6 uA
+xmn3 vbp vbn vss vss sg13_hv_nmos w=55u l=10u ng=10 ; two sink units, 6 uA
 xmp3 vbp vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2 ; two source units
 
 * nmos cascode gate
@@ -17,12 +17,14 @@ xmp3 vbp vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2 ; two source units
 * 125 C, so the xrdiode chain mixes in part of the diode voltage, which falls with it.
 xmp4 vcn vbp vdd vdd sg13_hv_pmos w=10u l=4u ; one source unit, 3 uA
 xmn4 vcn vcn fold vss sg13_hv_nmos w=50u l=4u ng=10 ; current density of the cascodes
-xrfold1 fold fold1 vss rppd w=1u l=55u b=0 ; four units, fold near 0.33 V at tt
+xrfold1 fold fold1 vss rppd w=1u l=55u b=0 ; six units, fold near 0.5 V at tt
 xrfold2 fold1 fold2 vss rppd w=1u l=55u b=0
 xrfold3 fold2 fold3 vss rppd w=1u l=55u b=0
-xrfold4 fold3 vss vss rppd w=1u l=55u b=0
+xrfold4 fold3 fold4 vss rppd w=1u l=55u b=0
+xrfold5 fold4 fold5 vss rppd w=1u l=55u b=0
+xrfold6 fold5 vss vss rppd w=1u l=55u b=0
 xmp6 diode vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2 ; two source units
-xmn6 diode diode vss vss sg13_hv_nmos w=44u l=8u ng=8 ; two sink units
+xmn6 diode diode vss vss sg13_hv_nmos w=55u l=10u ng=10 ; two sink units
 xrdiode1 diode diode1 vss rppd w=1u l=55u b=0 ; ten units, diode share about 0.29
 xrdiode2 diode1 diode2 vss rppd w=1u l=55u b=0
 xrdiode3 diode2 diode3 vss rppd w=1u l=55u b=0
@@ -35,7 +37,7 @@ xrdiode9 diode8 diode9 vss rppd w=1u l=55u b=0
 xrdiode10 diode9 fold vss rppd w=1u l=55u b=0
 
 * pmos cascode gate
-xmn5 vcp vbn vss vss sg13_hv_nmos w=22u l=8u ng=4 ; one sink unit, 3 uA
+xmn5 vcp vbn vss vss sg13_hv_nmos w=27.5u l=10u ng=5 ; one sink unit, 3 uA
 xmp5 vcp vcp mirror vdd sg13_hv_pmos w=20u l=2u ng=2 ; current density of the cascodes, well at vdd as theirs
 xrmirror1 vdd mirror1 vss rppd w=1u l=55u b=0 ; eight units, mirror near vdd - 0.35 V at tt
 xrmirror2 mirror1 mirror2 vss rppd w=1u l=55u b=0
@@ -55,7 +57,7 @@ xmpull3 pull3 vcn pull2 vdd sg13_hv_pmos w=0.3u l=10u
 xmpull4 pull4 vcn pull3 vdd sg13_hv_pmos w=0.3u l=10u
 xmpull5 pull5 vcn pull4 vdd sg13_hv_pmos w=0.3u l=10u
 xmpull6 kick vcn pull5 vdd sg13_hv_pmos w=0.3u l=10u
-xmsense kick vbn vss vss sg13_hv_nmos w=44u l=8u ng=8 ; two sink units, far above the pull-up
+xmsense kick vbn vss vss sg13_hv_nmos w=55u l=10u ng=10 ; two sink units, far above the pull-up
 xmstart core kick vbn vss sg13_hv_nmos w=2u l=1u ; only has to tip the core
 
 * decoupling

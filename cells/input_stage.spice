@@ -11,8 +11,8 @@ xpb1 f2 gb tail tail sg13_hv_pmos w=80u l=1u ng=8
 xpb2 f2 gb tail tail sg13_hv_pmos w=80u l=1u ng=8
 
 * sinks, 12 units of vbn
-xsink1 f1 vbn vss vss sg13_hv_nmos w=275u l=8u ng=50   ; 12.5 units, l=8u keeps gds near 1.5 uS at the fold node
-xsink2 f2 vbn vss vss sg13_hv_nmos w=275u l=8u ng=50
+xsink1 f1 vbn vss vss sg13_hv_nmos w=346.5u l=10u ng=63 ; 12.6 units, l=10u for gds at the fold node, 3465 um2
+xsink2 f2 vbn vss vss sg13_hv_nmos w=346.5u l=10u ng=63
 
 * nmos cascodes after the fold chopper
 xncas1 c1n vcn s1 vss sg13_hv_nmos w=200u l=4u ng=20     ; 800 um2 and high gm/id, vt mismatch is not chopped
