@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup typical test pytest signoff bench review clean
+.PHONY: setup typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -22,8 +22,10 @@ signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: setup pytest signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+
+# design review runs, outside CI; results go to doc/design_review.rst
+review-r1 review-r2 review-r6 review-r7 review-stress: review-%: setup
+	$(PYTHON) review/runs.py $*
 
 clean:
 	rm -rf build

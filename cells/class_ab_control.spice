@@ -1,4 +1,3 @@
-* firmchop floating class-ab control with its copy in the diode branch
 .subckt class_ab_control gp gn c1 c1n vbp vbn vdd vss
 
 * floating pair between gp and gn

@@ -1,4 +1,3 @@
-* firmchop feedback divider, 99 kOhm over 1 kOhm from 20 identical rppd units
 .subckt divider out fb ref vss
 
 * 11 in series, out to fb

@@ -1,4 +1,3 @@
-* firmchop: chopper amplifier in a gain of 100
 .include opamp.spice
 .include divider.spice
 

@@ -1,16 +1,15 @@
-* firmchop input stage: pmos pair, folded nmos cascodes, pmos cascode mirror
 .subckt input_stage ga gb f1 f2 s1 s2 m1 m2 t1 t2 c1 c1n gp gn vbp vbn vcp vcn vdd vss
 
-* tail, 16 units of vbp
+* tail on vbp
 xtail tail vbp vdd vdd sg13_hv_pmos w=160u l=4u ng=16   ; 48 uA, l=4u for output resistance
 
 * input pair as a common-centroid quad, bulk on the tail to drop body effect
-xpa1 f1 ga tail tail sg13_hv_pmos w=80u l=1u ng=8        ; 24 uA a side, gm/id about 14 for gm1 330 uS
+xpa1 f1 ga tail tail sg13_hv_pmos w=80u l=1u ng=8        ; 24 uA a side, gm/id about 14, gm1 345 uS at tt
 xpa2 f1 ga tail tail sg13_hv_pmos w=80u l=1u ng=8
 xpb1 f2 gb tail tail sg13_hv_pmos w=80u l=1u ng=8
 xpb2 f2 gb tail tail sg13_hv_pmos w=80u l=1u ng=8
 
-* sinks, 12 units of vbn
+* sinks on vbn
 xsink1 f1 vbn vss vss sg13_hv_nmos w=346.5u l=10u ng=63 ; 12.6 units, l=10u for gds at the fold node, 3465 um2
 xsink2 f2 vbn vss vss sg13_hv_nmos w=346.5u l=10u ng=63
 

@@ -1,4 +1,3 @@
-* firmchop chopper amplifier without its divider
 .include bias.spice
 .include chopper.spice
 .include input_stage.spice
@@ -18,7 +17,10 @@ xcontrol gp gn c1 c1n vbp vbn vdd vss class_ab_control
 xoutput gp gn out vdd vss output_stage
 
 * estimated wire loads
+* Junction areas in every cell come from the kit model, since as and ad are left at 0.
 cw_clk clk vss 50f
+cw_inp inp vss 100f
+cw_inn inn vss 100f
 cw_gp gp vss 30f
 cw_gn gn vss 30f
 cw_c1 c1 vss 30f

@@ -1,4 +1,3 @@
-* firmchop class-ab output stage with miller compensation
 .subckt output_stage gp gn out vdd vss
 
 xop out gp vdd vdd sg13_hv_pmos w=160u l=2u ng=20        ; 60 uA quiescent at mirror density, sources 150 uA at 150 mV

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,14 +47,17 @@ def shifted_copy(case):
 
 
 def r1(corners):
-    print("corner  case  vos_uv  shift_uv")
+    jobs = []
     for corner in corners:
-        nominal = simulate("offset", corner, OUT / f"r1_nominal_{corner}")["vos_uv"]
-        print(f"{corner}  nominal  {nominal:.3f}")
+        jobs.append((corner, "nominal", [OUT / f"r1_nominal_{corner}"]))
         for case in SHIFTS:
-            cells = shifted_copy(case)
-            vos = simulate("offset", corner, OUT / f"r1_{case}_{corner}", f"cells={cells}")["vos_uv"]
-            print(f"{corner}  {case}  {vos:.3f}  {vos - nominal:.3f}")
+            jobs.append((corner, case, [OUT / f"r1_{case}_{corner}", f"cells={shifted_copy(case)}"]))
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        results = list(pool.map(lambda job: simulate("offset", job[0], *job[2])["vos_uv"], jobs))
+    vos = {(corner, case): value for (corner, case, _), value in zip(jobs, results)}
+    print("corner  case  vos_uv  shift_uv")
+    for corner, case, _ in jobs:
+        print(f"{corner}  {case}  {vos[corner, case]:.3f}  {vos[corner, case] - vos[corner, 'nominal']:.3f}")
 
 
 def r2(corners):
@@ -64,7 +68,7 @@ def r2(corners):
 
 
 def r6(corners):
-    for options in ("reltol=1e-4 method=gear", "reltol=1e-5 method=gear"):
+    for options in ("reltol=1e-4 method=gear rshunt=1e12 abstol=1e-11 vntol=1e-5 gmin=1e-11", "reltol=1e-5 method=gear rshunt=1e12 abstol=1e-11 vntol=1e-5"):
         for corner in corners:
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             figures = simulate("offset", corner, OUT / f"r6_{options.split()[0]}_{corner}", f"options={options}")

@@ -19,13 +19,13 @@ cload out ref 50p
 .control
 set num_threads=1
 tran 20n 15u
-let driver = max(v(xdut.xamp.xchfold.phase1))
-let fold_switch = max(v(xdut.xamp.xchfold.phase1) - v(xdut.xamp.f1))
-let load_switch = max(v(vdd) - v(xdut.xamp.xchload.phase2))
-let input_switch = max(v(xdut.xamp.xchin.phase1) - v(inp))
-let out_n_gate = max(v(xdut.xamp.gn))
-let out_p_gate = max(v(vdd) - v(xdut.xamp.gp))
-let out_n_drain_high = max(v(out))
+let driver = vecmax(v(xdut.xamp.xchfold.phase1))
+let fold_switch = vecmax(v(xdut.xamp.xchfold.phase1) - v(xdut.xamp.f1))
+let load_switch = vecmax(v(vdd) - v(xdut.xamp.xchload.phase2))
+let input_switch = vecmax(v(xdut.xamp.xchin.phase1) - v(inp))
+let out_n_gate = vecmax(v(xdut.xamp.gn))
+let out_p_gate = vecmax(v(vdd) - v(xdut.xamp.gp))
+let out_n_drain_high = vecmax(v(out))
 echo "vgs_driver = $&driver"
 echo "vgs_fold_switch = $&fold_switch"
 echo "vsg_load_switch = $&load_switch"
@@ -37,9 +37,9 @@ echo "vds_output_n_high = $&out_n_drain_high"
 alterparam vin=-30m
 reset
 tran 20n 15u
-let out_n_gate = max(v(xdut.xamp.gn))
-let out_p_gate = max(v(vdd) - v(xdut.xamp.gp))
-let out_p_drain_high = max(v(vdd) - v(out))
+let out_n_gate = vecmax(v(xdut.xamp.gn))
+let out_p_gate = vecmax(v(vdd) - v(xdut.xamp.gp))
+let out_p_drain_high = vecmax(v(vdd) - v(out))
 echo "vgs_output_n_low = $&out_n_gate"
 echo "vsg_output_p_low = $&out_p_gate"
 echo "vsd_output_p_high = $&out_p_drain_high"

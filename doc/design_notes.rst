@@ -1,0 +1,97 @@
+Design notes
+============
+
+Failures met while designing the first cut, each with its cause and fix. Figures are from
+schematic runs with ``signoff sim`` unless a note says otherwise.
+
+Folded branch short of its current
+----------------------------------
+
+With 12 units in each sink, the folded branches carried 10.3 uA instead of 12 uA, and gp sat
+39 mV away from c1 at tt. The sinks sit at 0.33 V, where they carry about 4% less than the
+vbn unit, whose drain is at its gate. The sinks now have 12.5 units, which brings the branch
+to 11.8 uA and the imbalance under 15 mV at every corner.
+
+NMOS unit fingers wider than the model's range
+----------------------------------------------
+
+The vbn unit was one 11 um finger, above the 10 um per finger over which the kit models
+sg13_hv_nmos. The model gave no warning. Every vbn unit and sink is now drawn in 5.5 um
+fingers, so the mirror ratio stays exact.
+
+PMOS cascode out of saturation at ff_hot
+----------------------------------------
+
+The headroom run gave 0.08 V of vds minus vdsat on the diode-side PMOS cascode at ff_hot. The
+mirror's source-gate voltage falls with temperature while the replica drop I*R rises with it,
+and the cascode sits between the two. The mirror and the output PMOS now run at a higher
+current density and a length of 2 um, and the replica drop is 8 rppd units, which leaves at
+least 0.13 V on the cascodes and 0.10 V on the mirror at every corner.
+
+Residual offset of one mismatch sample
+--------------------------------------
+
+The first offset runs gave -24.3 uV at tt and -25.7 uV at ss_cold for mismatch sample 6, and
+under 9 uV for the other nine. Zeroing the mismatch of one group of devices at a time in that
+sample (``alter`` of delvto and factuo before the run) moved it to -7.4 uV without the mirror's
+mismatch, -17.2 uV without the sinks' and -19.3 uV without the NMOS cascodes', and left it
+unchanged without the choppers'. A 2 mV offset placed on the input pair alone gave no
+residual.
+
+The chopped current error of the mirror and the sinks sets a different cascode source voltage
+in each phase, so the mirror and folding nodes step at every clock edge. Their conductance and
+capacitance turn the step into a current that is not chopped. The sinks had 2.8 uS of output
+conductance at 0.15 V above saturation with L = 4 um, so gm1 over the folding-node conductance
+was 114 instead of the planned 250. The sinks were made 8 um long, the mirror 2 um, and the NMOS
+cascodes 800 um2 with a higher gm/Id. The worst of ten samples at tt fell to 3.6 uV.
+
+NMOS cascode sensitivity over its budget
+----------------------------------------
+
+The cascode sensitivity run (1 mV in series with one NMOS cascode gate) gave 7.6 uV at the
+input with 4 um sinks, against 4 uV. The sinks' output conductance set it almost alone, so
+three changes went at it in turn:
+
+#. Sinks 8 um long and NMOS cascodes of 800 um2: 5.5 uV at tt, 6.3 uV at ss_hot.
+#. Folding node raised from 0.33 V to 0.5 V at tt (six rppd units in the replica in place of
+   four), with the output NMOS 2 um long so that gn, the NMOS cascode's drain, rises with it:
+   4.3 uV at tt.
+#. Sinks 10 um long, the longest the model covers: 3.98 uV at tt and 3.97 uV at ss_hot.
+
+The last step leaves gm1 over the folding-node conductance near 250 and every saturation
+margin at 0.10 V or more.
+
+Timestep too small at the input
+-------------------------------
+
+One offset sample at ff_cold stopped with 'timestep too small' at node inp on a clock edge,
+where the input chopper's charge meets the 1 kOhm source. A shunt of 1 TOhm at every node
+(``rshunt=1e12``) cured that sample, and two more at ff_cold then stopped the same way. With
+the absolute current tolerance raised from 1 pA to 10 pA as well (``abstol=1e-11``) every
+sample runs, and one of them gave the same offset within 0.01 uV as with trapezoidal
+integration. Neither setting moves a figure: the shunt draws under 4 pA from any node, and
+10 pA at the output of the input pair is 0.03 uV at its input.
+
+NMOS cascode reference over temperature
+---------------------------------------
+
+A plain I*R drop under the NMOS cascode replica rises 1.79 times from ss_cold to ff_hot, and
+the folding node has room for only 1.73 times between the sink's saturation and the cascode's,
+whose drain (gn) is the output NMOS gate at about 0.7 V. The reference mixes in part of a
+diode voltage, which falls with temperature, through a second resistor chain.
+
+Start-up held off by leakage
+----------------------------
+
+A start-up latch that draws no current was set by leakage early in the 1 ms supply ramp at
+ff_hot, and never injected. The start-up now has a weak pull-up of six long PMOS devices in
+series, which draws 0.1 to 0.4 uA for good.
+
+Chopper phases skewed by the parity inverter
+--------------------------------------------
+
+The extra inverter that makes the second phase delayed it against the first, so the overlap of
+the fold and load switches differed between the two clock edges by 0.36 ns at tt and 0.63 ns
+at ss_hot, most of the 1 ns duty budget. A weak cross-coupled latch between the
+two pre-driver outputs holds them in step, and the duty error is now within 0.21 ns at every
+corner.
