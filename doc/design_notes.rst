@@ -61,16 +61,20 @@ three changes went at it in turn:
 The last step leaves gm1 over the folding-node conductance near 250 and every saturation
 margin at 0.10 V or more.
 
-Timestep too small at the input
--------------------------------
+Timestep too small at the cold corners
+--------------------------------------
 
-One offset sample at ff_cold stopped with 'timestep too small' at node inp on a clock edge,
-where the input chopper's charge meets the 1 kOhm source. A shunt of 1 TOhm at every node
-(``rshunt=1e12``) cured that sample, and two more at ff_cold then stopped the same way. With
-the absolute current tolerance raised from 1 pA to 10 pA as well (``abstol=1e-11``) every
-sample runs, and one of them gave the same offset within 0.01 uV as with trapezoidal
-integration. Neither setting moves a figure: the shunt draws under 4 pA from any node, and
-10 pA at the output of the input pair is 0.03 uV at its input.
+Offset samples at ff_cold stopped with 'timestep too small' at a clock edge, two or three of
+ten in each run, first at node inp and, once that was eased, at a folding node. The point of
+failure moved with any change to the netlist or the options, and trapezoidal integration
+failed the same way. Each setting that was tried cured the samples it was tried on, and the
+next run failed on others: a shunt of 1 TOhm at every node (``rshunt=1e12``), a current
+tolerance of 10 pA (``abstol=1e-11``) and a voltage tolerance of 10 uV (``vntol=1e-5``).
+Adding a minimum conductance of 10 pS (``gmin=1e-11``) let all twenty samples at ff_cold and
+ss_cold run. The input nets also carry 100 fF each of estimated wire load now. None of these
+moves a figure: each adds or allows currents of tens of pA at most, and 10 pA at the output of
+the input pair is 0.03 uV at its input, while the reltol of 1e-4 already allows 100 uV on a
+node near 1 V.
 
 NMOS cascode reference over temperature
 ---------------------------------------

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification, the kit's model files and the sign-off
-command before any design work. Each fault below has a failing case worked by hand, a fix
-that the plan carries, and a test or run that covers it. Results are from schematic runs on
+Each fault below was found in the plan before any design work, with a failing case worked by
+hand against the specification, the kit's model files and the sign-off command. Each has a
+fix that the plan carries and a test or run that covers it. Results are from schematic runs on
 2026-12-23. The runs are ``make review-r1``, ``make review-r2``, ``make review-r6``,
 ``make review-r7`` and ``make review-stress`` (``review/runs.py`` on ``review/review.toml``),
 the pytest suite, and ``signoff run signoff/firmchop.toml``.
@@ -22,13 +22,13 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
      - Cascode threshold mismatch is not chopped. With 20 um2 cascodes and gm1 over the
        folding-node conductance of 120, the worst of ten samples reaches about 30 uV.
      - high
-     - NMOS cascodes of 800 um2 and PMOS cascodes of 160 um2, sinks 8 um long.
+     - NMOS cascodes of 800 um2 and PMOS cascodes of 160 um2, sinks 10 um long over a folding
+       node raised to 0.5 V.
      - ``make review-r1``: 1 mV in series with one NMOS, then one PMOS cascode gate, in a test
        copy of the input stage, on the offset bench at tt and ss_hot.
-     - Not met. NMOS cascode: 5.5 uV at tt and 6.3 uV at ss_hot against 4 uV (7.6 uV before the
-       sinks went from 4 to 8 um). PMOS cascode: 1.1 uV at both. gm1 over the folding-node
-       conductance is about 160, set by the sinks' output conductance. With the cascodes'
-       0.25 mV of threshold sigma the term is about 1.6 uV a sigma. Listed in signoff/pending.
+     - Met, after three changes (doc/design_notes.rst). NMOS cascode: 3.98 uV at tt and 3.97 uV
+       at ss_hot against 4 uV (7.6 uV with 4 um sinks). PMOS cascode: 1.2 uV at both. With
+       the NMOS cascodes' 0.25 mV of threshold sigma the term is about 1 uV a sigma.
    * - R2
      - A constant-gm bias raises every overdrive 1.4 to 1.8 times at the hot corners, so sinks
        and mirror at 0.2 V of overdrive enter triode at ff_hot.
@@ -37,10 +37,10 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
        stacks, folding and mirror nodes at vdsat plus about 0.15 V.
      - ``make review-r2``: operating point at the five corners and ff, 3.0 V, 125 C, and A1
        from the loop held in each phase.
-     - Met. Smallest vds minus vdsat: sink 0.103 V (ff, 3.0 V, 125 C), mirror 0.109 V (ss_cold),
-       PMOS cascode 0.130 V (ff_hot), NMOS cascode 0.199 V, tail 0.529 V. A1 from 90.5 dB
-       (ff, 3.0 V, 125 C) to 102 dB (ff_cold), equal in both phases. Gain error at most
-       -0.027% (ff_hot).
+     - Met. Smallest vds minus vdsat: mirror 0.102 V (ss_cold), PMOS cascode 0.125 V (ff_hot),
+       NMOS cascode 0.170 V and sink 0.207 V (ff, 3.0 V, 125 C), tail 0.530 V (ss_cold). A1
+       from 94.7 dB (ff, 3.0 V, 125 C) to 104.2 dB (ff_cold), equal in both phases. gp within
+       27 mV of c1 (ss_hot). Gain error at most -0.024% (ff_hot).
    * - R3
      - A dead amplifier sits at mid-supply, so the offset bench prints 0 uV and a start-up bench
        that settles against the final value prints 0 us.
@@ -61,7 +61,8 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
      - Ripple per millivolt of chopped offset, and for the largest held offset among the samples.
      - The model's ripple against one sample's transient at tt.
      - Not run: the model is not built yet (signoff/pending). For scale, the transistor offset
-       bench gave 72 mV peak to peak of output ripple for a held offset of 2.2 mV.
+       bench gave 37 mV peak to peak of output ripple for a held offset of 1.18 mV (tt,
+       sample 1).
    * - R5
      - At 3.6 V the drivers, switches and output devices exceed the kit's 3.3 V gate rating, and
        short switches are outside it even at 3.3 V.
@@ -71,7 +72,7 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
      - ``tests/test_netlist_rules.py`` reads every cell and fails on a shorter device or an
        m on a device; ``make review-stress`` prints the largest voltages at ff_hot.
      - Met for the lengths. Exception recorded: at ff_hot the drivers see 3.63 V, the fold
-       switches 3.34 V, the load switches 3.61 V, the output devices 3.39 V of gate drive and
+       switches 3.27 V, the load switches 3.61 V, the output devices 3.39 V of gate drive and
        3.58 V across them.
    * - R6
      - A 1 ms ramp with the clock running costs 300 CPU s a corner, TSTEP of 1 ns caps the step,
@@ -80,13 +81,13 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met. 1.14 CPU s per chop period at 1e-4 (1.67 at 1e-5); offset 1.178 uV against
-       1.180 uV. ``signoff run`` took 10 min 49 s of wall time and 78 CPU min on 8 cores.
+     - Met. 1.04 CPU s per chop period at 1e-4 and 1.66 at 1e-5; offset 0.933 uV against
+       0.932 uV. ``signoff run`` took 10 min 16 s of wall time and 73 CPU min on 8 cores.
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.
      - medium
-     - gm1 of about 345 uS at tt, at least 300 uS at ss_hot; sinks of 2200 um2.
+     - gm1 of about 345 uS at tt, at least 300 uS at ss_hot; sinks of 3465 um2.
      - The noise row at every corner; ``make review-r7`` prints each group's share at ss_hot.
-     - Met. 19.5 nV/rtHz at ss_hot (limit 22), gm1 305 uS there. Sinks 12.2, input pair 12.1,
-       mirror 6.7, divider 4.9, input chopper 3.6, bias 1.6 nV/rtHz, the rest under 1.
+     - Met. 19.5 nV/rtHz at ss_hot (limit 22), gm1 304 uS there. Sinks 12.2, input pair 12.1,
+       mirror 6.8, divider 4.9, input chopper 3.6 nV/rtHz, the rest under 1.

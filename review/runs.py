@@ -68,7 +68,9 @@ def r2(corners):
 
 
 def r6(corners):
-    for options in ("reltol=1e-4 method=gear rshunt=1e12 abstol=1e-11 vntol=1e-5 gmin=1e-11", "reltol=1e-5 method=gear rshunt=1e12 abstol=1e-11 vntol=1e-5"):
+    # the options of review/review.toml with each reltol
+    for reltol in ("1e-4", "1e-5"):
+        options = f"reltol={reltol} method=gear rshunt=1e12 abstol=1e-11 vntol=1e-5 gmin=1e-11"
         for corner in corners:
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             figures = simulate("offset", corner, OUT / f"r6_{options.split()[0]}_{corner}", f"options={options}")
