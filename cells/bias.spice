@@ -17,7 +17,7 @@ xmp3 vbp vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2 ; two source units
 * 125 C, so the xrdiode chain mixes in part of the diode voltage, which falls with it.
 xmp4 vcn vbp vdd vdd sg13_hv_pmos w=10u l=4u ; one source unit, 3 uA
 xmn4 vcn vcn fold vss sg13_hv_nmos w=50u l=4u ng=10 ; current density of the cascodes
-xrfold1 fold fold1 vss rppd w=1u l=55u b=0 ; six units, fold near 0.5 V at tt
+xrfold1 fold fold1 vss rppd w=1u l=55u b=0 ; six units, fold near 0.41 V at tt
 xrfold2 fold1 fold2 vss rppd w=1u l=55u b=0
 xrfold3 fold2 fold3 vss rppd w=1u l=55u b=0
 xrfold4 fold3 fold4 vss rppd w=1u l=55u b=0
@@ -25,7 +25,7 @@ xrfold5 fold4 fold5 vss rppd w=1u l=55u b=0
 xrfold6 fold5 vss vss rppd w=1u l=55u b=0
 xmp6 diode vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2 ; two source units
 xmn6 diode diode vss vss sg13_hv_nmos w=55u l=10u ng=10 ; two sink units
-xrdiode1 diode diode1 vss rppd w=1u l=55u b=0 ; ten units, diode share about 0.29
+xrdiode1 diode diode1 vss rppd w=1u l=55u b=0 ; ten units, diode share about 0.38
 xrdiode2 diode1 diode2 vss rppd w=1u l=55u b=0
 xrdiode3 diode2 diode3 vss rppd w=1u l=55u b=0
 xrdiode4 diode3 diode4 vss rppd w=1u l=55u b=0

@@ -53,7 +53,7 @@ input with 4 um sinks, against 4 uV. The sinks' output conductance set it almost
 three changes went at it in turn:
 
 #. Sinks 8 um long and NMOS cascodes of 800 um2: 5.5 uV at tt, 6.3 uV at ss_hot.
-#. Folding node raised from 0.33 V to 0.5 V at tt (six rppd units in the replica in place of
+#. Folding node raised from 0.33 V to 0.41 V at tt (six rppd units in the replica in place of
    four), with the output NMOS 2 um long so that gn, the NMOS cascode's drain, rises with it:
    4.3 uV at tt.
 #. Sinks 10 um long, the longest the model covers: 3.98 uV at tt and 3.97 uV at ss_hot.

@@ -23,7 +23,7 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
        folding-node conductance of 120, the worst of ten samples reaches about 30 uV.
      - high
      - NMOS cascodes of 800 um2 and PMOS cascodes of 160 um2, sinks 10 um long over a folding
-       node raised to 0.5 V.
+       node raised to 0.41 V at tt.
      - ``make review-r1``: 1 mV in series with one NMOS, then one PMOS cascode gate, in a test
        copy of the input stage, on the offset bench at tt and ss_hot.
      - Met, after three changes (doc/design_notes.rst). NMOS cascode: 3.98 uV at tt and 3.97 uV
