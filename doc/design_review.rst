@@ -82,7 +82,8 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
      - Met. 1.04 CPU s per chop period at 1e-4 and 1.66 at 1e-5; offset 0.933 uV against
-       0.932 uV. ``signoff run`` took 10 min 16 s of wall time and 73 CPU min on 8 cores.
+       0.932 uV. The whole of ``.ci/run`` in a fresh clone took 12 min 13 s of wall time and
+       80 CPU min on 8 cores, of which ``signoff run`` was about 10 min.
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.
