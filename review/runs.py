@@ -68,15 +68,13 @@ def r2(corners):
 
 
 def r6(corners):
-    # the options of review/review.toml with each reltol
     for reltol in ("1e-4", "1e-5"):
-        options = f"reltol={reltol} method=gear rshunt=1e12 abstol=1e-11 vntol=1e-5 gmin=1e-11"
         for corner in corners:
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            figures = simulate("offset", corner, OUT / f"r6_{options.split()[0]}_{corner}", f"options={options}")
+            figures = simulate("offset", corner, OUT / f"r6_reltol_{reltol}_{corner}", f"reltol={reltol}")
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-            print(f"{corner}  {options}  vos_uv={figures['vos_uv']:.3f}  cpu_s={seconds:.1f}  "
+            print(f"{corner}  reltol={reltol}  vos_uv={figures['vos_uv']:.3f}  cpu_s={seconds:.1f}  "
                   f"cpu_s_per_period={seconds / 61:.2f}")
 
 
