@@ -1,11 +1,16 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress
+.PHONY: setup layout typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# drawn core, GDS in build/gds
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/gds
 
 # main figures of the amplifier at the typical corner
 typical: setup
@@ -18,10 +23,10 @@ bench:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 # design review runs, outside CI; results go to doc/design_review.rst
 review-r1 review-r2 review-r6 review-r7 review-stress: review-%: setup

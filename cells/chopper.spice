@@ -41,8 +41,4 @@ xpca a phase1 yb vdd sg13_hv_pmos w=32u l=0.5u ng=4
 xncb b phase2 ya vss sg13_hv_nmos w=32u l=0.6u ng=4
 xpcb b phase1 ya vdd sg13_hv_pmos w=32u l=0.5u ng=4
 
-* estimated wire loads, junction areas from the model defaults
-cw_phase1 phase1 vss 30f
-cw_phase2 phase2 vss 30f
-
 .ends chopper

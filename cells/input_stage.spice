@@ -24,11 +24,4 @@ xmir2 m2 c1 vdd vdd sg13_hv_pmos w=32u l=2u ng=4
 * pmos cascodes after the load chopper
 xpcas1 c1 vcp t1 vdd sg13_hv_pmos w=80u l=2u ng=8        ; 160 um2, vt mismatch is not chopped
 xpcas2 gp vcp t2 vdd sg13_hv_pmos w=80u l=2u ng=8
-
-* estimated wire loads
-cw_tail tail vss 30f
-cw_f1 f1 vss 40f
-cw_f2 f2 vss 40f
-cw_m1 m1 vss 20f
-cw_m2 m2 vss 20f
 .ends input_stage
