@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress
+.PHONY: setup layout typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -31,6 +31,10 @@ test: setup layout pytest signoff
 # design review runs, outside CI; results go to doc/design_review.rst
 review-r1 review-r2 review-r6 review-r7 review-stress: review-%: setup
 	$(PYTHON) review/runs.py $*
+
+# corner crossings on the extracted core, outside CI
+crossings: setup layout
+	$(PYTHON) review/runs.py crossings
 
 clean:
 	rm -rf build

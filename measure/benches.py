@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 from . import MeasureError
@@ -137,9 +139,13 @@ def startup(directory):
     averages = period_averages(time, record.column("vout"), edges)
     outside = np.nonzero(np.abs(averages - target) > SETTLE_BAND)[0]
     settled = outside[-1] + 1 if len(outside) else 0
+
+    # a start-up that never settles fails the row with the whole run after the ramp as its figure
     if len(averages) - settled < SETTLE_PERIODS:
-        raise MeasureError(f"startup.dat: output never settles within {SETTLE_BAND * 1e3:g} mV of {target:g} V "
-                           f"for {SETTLE_PERIODS} periods")
+        print(f"startup.dat: output never settles within {SETTLE_BAND * 1e3:g} mV of {target:g} V for "
+              f"{SETTLE_PERIODS} periods, so settle_us is a lower bound, the end of the ramp to the end of the run, "
+              f"and the bias currents are not compared", file=sys.stderr)
+        return [("settle_us", (time[-1] - ramp_end) * 1e6)]
 
     fast = read_record(directory, "bias_fast.dat", ["time", "idd"]).column("idd")[-1]
     slow = read_record(directory, "bias_slow.dat", ["time", "idd"]).column("idd")[-1]

@@ -1,4 +1,4 @@
-"""Design review runs on the transistor netlist: python3 review/runs.py r1|r2|r6|r7."""
+"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings."""
 
 import argparse
 import re
@@ -10,6 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "review/review.toml"
+CROSSINGS = "review/crossings.toml"
+CROSSING_CORNERS = ["ff_hot_3v0", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
+CROSSING_BENCHES = ["main", "loop", "swing", "noise", "startup", "offset", "chopper_cell", "input_stage_cell"]
+WORKERS = 6
 OUT = ROOT / "build/review"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_hot_3v0"]
 FIGURE = re.compile(r"(\w+)=(-?[0-9.]+(?:e[+-]?[0-9]+)?)")
@@ -21,8 +25,8 @@ SHIFTS = {
 }
 
 
-def simulate(bench, corner, out, *defines):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--out", str(out)]
+def simulate(bench, corner, out, *defines, config=CONFIG, options=("--schematic",)):
+    command = ["signoff", "sim", config, bench, "--corner", corner, *options, "--out", str(out)]
     for define in defines:
         command += ["-D", define]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -90,9 +94,28 @@ def stress(corners):
         print(corner, " ".join(f"{name}={value:.3g}" for name, value in figures.items()))
 
 
+def crossings(corners):
+    options = {"offset": ["--samples", "1"], "swing": ["--at", "vdd=3.0"]}
+    jobs = [(bench, corner) for corner in corners for bench in CROSSING_BENCHES]
+
+    def run(job):
+        bench, corner = job
+        return simulate(bench, corner, OUT / f"crossings_{bench}_{corner}", config=CROSSINGS,
+                        options=options.get(bench, []))
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(jobs, pool.map(run, jobs)))
+    for corner in corners:
+        figures = {}
+        for bench in CROSSING_BENCHES:
+            figures.update({f"{bench}.{name}": value for name, value in results[bench, corner].items()})
+        print(corner, " ".join(f"{name}={value:.4g}" for name, value in figures.items()))
+
+
 if __name__ == "__main__":
     runs = {"r1": (r1, ["tt", "ss_hot"]), "r2": (r2, CORNERS), "r6": (r6, ["tt"]), "r7": (r7, ["ss_hot"]),
-            "stress": (stress, ["ff_hot"])}
+            "stress": (stress, ["ff_hot"]),
+            "crossings": (crossings, CROSSING_CORNERS)}
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=runs)
     parser.add_argument("--corner", action="append", help="in place of the run's own corners")

@@ -66,14 +66,25 @@ def test_negative_output_error_counts(tmp_path):
                                                                                       abs=1e-6)
 
 
+def lower_bound(result):
+    status, out, err = result
+    assert status == 0, err
+    assert "never settles" in err and "lower bound" in err
+    return figures((status, out, ""))
+
+
 def test_fewer_than_five_settled_periods(tmp_path):
-    write_startup(tmp_path, errors=ERRORS[:15])
-    assert_no_figure(run_in_process("startup", tmp_path), "never settles")
+    rising = write_startup(tmp_path, errors=ERRORS[:15])
+    result = lower_bound(run_in_process("startup", tmp_path))
+    assert list(result) == ["settle_us"]
+    assert result["settle_us"] == pytest.approx((rising[-1] + 2e-6 - RAMP_END) * 1e6, abs=1e-6)
 
 
 def test_dead_amplifier(tmp_path):
-    write_startup(tmp_path, dead=True)
-    assert_no_figure(run_in_process("startup", tmp_path), "never settles")
+    rising = write_startup(tmp_path, errors=[-0.1] * 30, dead=True)
+    result = lower_bound(run_command("startup", tmp_path))
+    assert result["settle_us"] == pytest.approx((rising[-1] + 2e-6 - RAMP_END) * 1e6, abs=1e-6)
+    assert result["settle_us"] > 100
 
 
 @pytest.mark.parametrize("slow", [153.1e-6, 146.9e-6])
