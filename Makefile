@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings
+.PHONY: setup layout layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -11,6 +11,10 @@ setup:
 # drawn core, GDS in build/gds
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/gds
+
+# pictures of the drawn cells for the documents, committed
+layout-pictures:
+	$(KLAYOUT_PYTHON) layout/core.py --pictures doc
 
 # main figures of the amplifier at the typical corner
 typical: setup

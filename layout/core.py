@@ -1,5 +1,6 @@
-"""Drawn core of firmchop: python3 layout/core.py [FOLDER [CELL ...]] writes FOLDER/CELL.gds."""
+"""Drawn core of firmchop: python3 layout/core.py [--pictures] FOLDER [CELL ...] writes FOLDER/CELL.gds or .png."""
 
+import argparse
 import os
 import sys
 
@@ -79,11 +80,37 @@ def draw_input_stage(layout):
 CELLS = {"chopper": draw_chopper, "input_stage": draw_input_stage}
 
 
-def main(folder="build/gds", *names):
-    os.makedirs(folder, exist_ok=True)
-    for name in names or CELLS:
-        write(CELLS[name](new_layout()), folder)
+def picture(drawing, path, width=800):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(drawing.layout)
+    view.cellview(index).cell = view.cellview(index).layout().cell(drawing.cell.name)
+    view.load_layer_props(os.path.join(KLAYOUT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    box = drawing.cell.dbbox()
+    view.save_image(path, width, max(1, int(width * box.height() / box.width())))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--pictures", action="store_true", help="PNG pictures in place of GDS")
+    arguments = parser.parse_args()
+
+    os.makedirs(arguments.folder, exist_ok=True)
+    for name in arguments.cells:
+        drawing = CELLS[name](new_layout())
+        if arguments.pictures:
+            picture(drawing, os.path.join(arguments.folder, f"{name}.png"))
+        else:
+            write(drawing, arguments.folder)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main()
