@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+DRAWN := chopper input_stage
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings
+.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -11,6 +12,12 @@ setup:
 # drawn core, GDS in build/gds
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/gds
+
+# extracted core with its parallel fingers merged, in build/merged
+extract: layout
+	signoff extract layout/extract.toml $(DRAWN)
+	mkdir -p build/merged
+	@for cell in $(DRAWN); do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # pictures of the drawn cells for the documents, committed
 layout-pictures:
@@ -27,17 +34,17 @@ bench:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: setup layout pytest signoff
+test: setup extract pytest signoff
 
 # design review runs, outside CI; results go to doc/design_review.rst
 review-r1 review-r2 review-r6 review-r7 review-stress: review-%: setup
 	$(PYTHON) review/runs.py $*
 
 # corner crossings on the extracted core, outside CI
-crossings: setup layout
+crossings: setup extract
 	$(PYTHON) review/runs.py crossings
 
 clean:

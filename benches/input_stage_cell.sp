@@ -20,7 +20,7 @@ set num_threads=1
 
 * The input of the first stage moves by tens of nV, so the operating points are
 * solved far below the transient tolerances.
-option reltol=1e-6 vntol=1e-8 abstol=1e-14
+option reltol=1e-6 vntol=1e-8 abstol=1e-12
 op
 let gp0 = v(xdut.xamp.gp)
 let input0 = v(xdut.xamp.ga) - v(xdut.xamp.gb)

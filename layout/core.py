@@ -568,7 +568,7 @@ def draw_input_stage(layout):
 CELLS = {"chopper": draw_chopper, "input_stage": draw_input_stage}
 
 
-def picture(drawing, path, width=800):
+def picture(drawing, path, size=600):
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -581,7 +581,8 @@ def picture(drawing, path, width=800):
     view.max_hier()
     view.zoom_fit()
     box = drawing.cell.dbbox()
-    view.save_image(path, width, max(1, int(width * box.height() / box.width())))
+    scale = size / max(box.width(), box.height())
+    view.save_image(path, int(box.width() * scale), int(box.height() * scale))
 
 
 def main():
