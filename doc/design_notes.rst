@@ -99,3 +99,35 @@ the fold and load switches differed between the two clock edges by 0.36 ns at tt
 at ss_hot, most of the 1 ns duty budget. A weak cross-coupled latch between the
 two pre-driver outputs holds them in step, and the duty error is now within 0.21 ns at every
 corner.
+
+Operating point lost on the extracted input stage
+-------------------------------------------------
+
+Magic extracts every finger as a device of its own, so the input stage came back as 260
+devices, 126 of them sink fingers on f1 and f2. With that netlist ngspice found no operating
+point. Gmin and source stepping failed at every corner, the transient operating point ended in
+NaN at every node, and the loop, swing and offset benches gave no figure. Replacing only the
+extracted sinks by the two schematic devices cured it. Splitting the schematic's sinks into 18
+devices a side, with no layout at all, was already enough to make gmin stepping fail, so the
+count of parallel devices on one node sets it. The same netlist also took 3.6 times the CPU time
+of the schematic (main bench at tt, 150 s against 42 s).
+
+The amplifier is now simulated from Magic's C-only extraction with each group of parallel fingers
+(same gate, bulk, source and drain nets, model and length) merged into one device of ng fingers,
+their widths, junction areas and perimeters summed per net (``layout/fingers.py``). That is the
+reduction that LVS makes before it compares. Every extracted capacitance is kept, and the
+operating point and the CPU time are those of the schematic again.
+
+Wider sink fingers were tried first to cut the device count (36 fingers of 9.63 um a side). They
+carry more current per width than the 5.5 um vbn unit in the bias, which moved gp 26 mV (tt) and
+41 mV (ss_hot) away from c1 against 13 mV and 27 mV before, so the sinks keep their 5.5 um
+fingers.
+
+First-stage gain from operating points
+--------------------------------------
+
+The input stage bench takes A1 from two operating points 1 mV apart at the amplifier input, where
+the first stage's own input moves by about 0.11 uV. At the simulator tolerances of the other
+benches that step is lost in the convergence error, so the bench solves its operating points at
+reltol 1e-6, vntol 10 nV and abstol 1 pA. With abstol at 10 fA the second operating point failed
+at ss_cold. The result at tt was 101.35 dB at all three tolerance sets that were tried.

@@ -108,167 +108,167 @@ CHOP_HALF = 11.2  # half width of the wells
 CHOP_STRAP = (11.4, 12.0)  # vdd straps on M2 at both edges
 
 
-class _ChopSide:
+class Mirrored:
     """Local coordinates of one column or inverter: u runs away from x0, mirrored when side is -1."""
 
     def __init__(self, drawing, x0, side):
-        self.d, self.x0, self.side = drawing, x0, side
+        self.drawing, self.x0, self.side = drawing, x0, side
 
     def x(self, u):
         return self.x0 + self.side * u
 
     def rect(self, layer, u1, y1, u2, y2):
-        self.d.rect(layer, self.x(u1), y1, self.x(u2), y2)
+        self.drawing.rect(layer, self.x(u1), y1, self.x(u2), y2)
 
     def pcell(self, name, u, y, **params):
         """A PCell whose own x origin lands on u, mirrored with the side."""
-        return self.d.pcell(name, self.x(u), y, mirror=self.side < 0, rotation=2 if self.side < 0 else 0, **params)
+        return self.drawing.pcell(name, self.x(u), y, mirror=self.side < 0, rotation=2 if self.side < 0 else 0, **params)
 
 
-def _chop_box(d, layer, x, y, w, h):
-    d.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+def centred_box(drawing, layer, x, y, w, h):
+    drawing.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def _chop_via1(d, x, y, m1=(0.21, 0.29), m2=(0.29, 0.29)):
+def via1(drawing, x, y, m1=(0.21, 0.29), m2=(0.29, 0.29)):
     """Via1 centred on (x, y); the pads default to a 0.16 um wide Metal1 strip running vertically."""
-    _chop_box(d, "Via1", x, y, 0.19, 0.19)
+    centred_box(drawing, "Via1", x, y, 0.19, 0.19)
     if m1:
-        _chop_box(d, "Metal1", x, y, *m1)
+        centred_box(drawing, "Metal1", x, y, *m1)
     if m2:
-        _chop_box(d, "Metal2", x, y, *m2)
+        centred_box(drawing, "Metal2", x, y, *m2)
 
 
-def _chop_via2(d, x, y):
-    _chop_box(d, "Via2", x, y, 0.19, 0.19)
-    _chop_box(d, "Metal2", x, y, 0.29, 0.29)
-    _chop_box(d, "Metal3", x, y, 0.29, 0.29)
+def via2(drawing, x, y):
+    centred_box(drawing, "Via2", x, y, 0.19, 0.19)
+    centred_box(drawing, "Metal2", x, y, 0.29, 0.29)
+    centred_box(drawing, "Metal3", x, y, 0.29, 0.29)
 
 
-def _chop_switch(d, xc, side, net_in, net_out, gate_n, gate_p):
+def chopper_switch(drawing, xc, side, net_in, net_out, gate_n, gate_p):
     """One transmission gate: NMOS below, PMOS above, gates towards the channel between them."""
-    col = _ChopSide(d, xc, side)
+    column = Mirrored(drawing, xc, side)
     yn, yp = CHOP_Y["switch_n"], CHOP_Y["switch_p"]
-    col.pcell("nmosHV", -2.11, yn, w="32u", l="0.6u", ng="4")
-    col.pcell("pmosHV", -1.91, yp, w="32u", l="0.5u", ng="4")
+    column.pcell("nmosHV", -2.11, yn, w="32u", l="0.6u", ng="4")
+    column.pcell("pmosHV", -1.91, yp, w="32u", l="0.5u", ng="4")
     # Strips 0, 2, 4 are the input, 1 and 3 the output; M2 tracks over each device join them
     # and M3 verticals, input at u = -1.2 and output at u = 1.2, take them up.
     for y0, pitch, half in ((yn, 0.98, 2.11), (yp, 0.88, 1.91)):
         for dy, kind in ((1.0, 0), (3.0, 1), (5.0, 0), (7.0, 1)):
             y = y0 + dy
-            col.rect("Metal2", -half, y - 0.25, half, y + 0.25)
+            column.rect("Metal2", -half, y - 0.25, half, y + 0.25)
             for k in range(kind, 5, 2):
-                _chop_via1(d, col.x((k - 2) * pitch), y, m2=None)
-            _chop_via2(d, col.x(1.2 if kind else -1.2), y)
+                via1(drawing, column.x((k - 2) * pitch), y, m2=None)
+            via2(drawing, column.x(1.2 if kind else -1.2), y)
     top_in = CHOP_TOP[net_in][0 if side < 0 else 1]
-    col.rect("Metal3", -1.6, yn + 0.75, -0.8, top_in + 0.25)
-    col.rect("Metal3", 0.8, yn + 2.75, 1.6, CHOP_TOP[net_out] + 0.25)
-    _chop_via2(d, col.x(-1.2), top_in)
-    _chop_via2(d, col.x(1.2), CHOP_TOP[net_out])
+    column.rect("Metal3", -1.6, yn + 0.75, -0.8, top_in + 0.25)
+    column.rect("Metal3", 0.8, yn + 2.75, 1.6, CHOP_TOP[net_out] + 0.25)
+    via2(drawing, column.x(-1.2), top_in)
+    via2(drawing, column.x(1.2), CHOP_TOP[net_out])
     # NMOS gates: poly bar over the finger tops, contacts, Metal1 bar, stub up to its bus at u = -0.5
-    col.rect("GatPoly", -1.77, yn + 8.18, 1.77, yn + 8.62)
+    column.rect("GatPoly", -1.77, yn + 8.18, 1.77, yn + 8.62)
     for j in range(4):
-        _chop_box(d, "Cont", col.x(-1.47 + 0.98 * j), yn + 8.40, 0.16, 0.16)
-    col.rect("Metal1", -1.60, yn + 8.27, 1.60, yn + 8.53)
-    col.rect("Metal1", -0.645, yn + 8.27, -0.355, CHOP_BUS[gate_n] + 0.145)
-    _chop_via1(d, col.x(-0.5), CHOP_BUS[gate_n], m1=None)
+        centred_box(drawing, "Cont", column.x(-1.47 + 0.98 * j), yn + 8.40, 0.16, 0.16)
+    column.rect("Metal1", -1.60, yn + 8.27, 1.60, yn + 8.53)
+    column.rect("Metal1", -0.645, yn + 8.27, -0.355, CHOP_BUS[gate_n] + 0.145)
+    via1(drawing, column.x(-0.5), CHOP_BUS[gate_n], m1=None)
     # PMOS gates: the same below the PMOS, stub down to its bus at u = 0.5
-    col.rect("GatPoly", -1.57, yp - 0.62, 1.57, yp - 0.18)
+    column.rect("GatPoly", -1.57, yp - 0.62, 1.57, yp - 0.18)
     for j in range(4):
-        _chop_box(d, "Cont", col.x(-1.32 + 0.88 * j), yp - 0.40, 0.16, 0.16)
-    col.rect("Metal1", -1.45, yp - 0.53, 1.45, yp - 0.27)
-    col.rect("Metal1", 0.355, CHOP_BUS[gate_p] - 0.145, 0.645, yp - 0.27)
-    _chop_via1(d, col.x(0.5), CHOP_BUS[gate_p], m1=None)
+        centred_box(drawing, "Cont", column.x(-1.32 + 0.88 * j), yp - 0.40, 0.16, 0.16)
+    column.rect("Metal1", -1.45, yp - 0.53, 1.45, yp - 0.27)
+    column.rect("Metal1", 0.355, CHOP_BUS[gate_p] - 0.145, 0.645, yp - 0.27)
+    via1(drawing, column.x(0.5), CHOP_BUS[gate_p], m1=None)
 
 
-def _chop_inverter(d, x0, side, wn, wp, ngp):
+def chopper_inverter(drawing, x0, side, wn, wp, ngp):
     """One driver inverter: PMOS below (shifted 0.05 um so that the gates line up), NMOS above.
     Returns the x of its gate contact and of its drain line."""
-    inv = _ChopSide(d, x0, side)
+    inverter = Mirrored(drawing, x0, side)
     yp, yn = CHOP_Y["driver_p"], CHOP_Y["driver_n"]
     hp = wp / ngp
-    inv.pcell("nmosHV", 0, yn, w=f"{wn:g}u", l="0.6u", ng="1")
-    inv.pcell("pmosHV", 0.05, yp - hp, w=f"{wp:g}u", l="0.5u", ng=str(ngp))
-    inv.rect("GatPoly", 0.39, yp + 0.1, 0.89, yn - 0.1)  # common gate
+    inverter.pcell("nmosHV", 0, yn, w=f"{wn:g}u", l="0.6u", ng="1")
+    inverter.pcell("pmosHV", 0.05, yp - hp, w=f"{wp:g}u", l="0.5u", ng=str(ngp))
+    inverter.rect("GatPoly", 0.39, yp + 0.1, 0.89, yn - 0.1)  # common gate
     if ngp == 2:
-        inv.rect("GatPoly", 0.39, yp + 0.18, 1.77, yp + 0.48)  # second PMOS finger
-    inv.rect("Metal1", 1.00, yp - 0.3, 1.21, yn + 0.3)  # drain line
-    inv.rect("Metal1", 0.07, yn + wn - 0.1, 0.23, CHOP_Y["ptap"] + 0.1)  # sources to the rails
+        inverter.rect("GatPoly", 0.39, yp + 0.18, 1.77, yp + 0.48)  # second PMOS finger
+    inverter.rect("Metal1", 1.00, yp - 0.3, 1.21, yn + 0.3)  # drain line
+    inverter.rect("Metal1", 0.07, yn + wn - 0.1, 0.23, CHOP_Y["ptap"] + 0.1)  # sources to the rails
     for u in (0.12, 1.88)[:ngp]:
-        inv.rect("Metal1", u, CHOP_Y["ntap_driver"] + 0.9, u + 0.16, yp - hp + 0.1)
-    return inv.x(0.64), inv.x(1.105)
+        inverter.rect("Metal1", u, CHOP_Y["ntap_driver"] + 0.9, u + 0.16, yp - hp + 0.1)
+    return inverter.x(0.64), inverter.x(1.105)
 
 
 def draw_chopper(layout):
-    d = Drawing(layout, "chopper")
+    drawing = Drawing(layout, "chopper")
     for _, xc, side, net_in, net_out, gate_n, gate_p in CHOP_SWITCHES:
-        _chop_switch(d, xc, side, net_in, net_out, gate_n, gate_p)
+        chopper_switch(drawing, xc, side, net_in, net_out, gate_n, gate_p)
 
     # phase buses, fed on the axis: phase1 on M2 and phase2 on M3 from the driver below
     for y in CHOP_BUS.values():
-        d.rect("Metal2", -9.0, y - 0.25, 9.0, y + 0.25)
+        drawing.rect("Metal2", -9.0, y - 0.25, 9.0, y + 0.25)
     yp = CHOP_Y["driver_p"]
-    d.rect("Metal2", -0.3, yp + CHOP_DRIVER_ROWS["phase1"] - 0.15, 0.3, CHOP_BUS["phase1"])
-    d.rect("Metal3", -0.3, yp + CHOP_DRIVER_ROWS["phase2"] - 0.145, 0.3, CHOP_BUS["phase2"] + 0.145)
-    _chop_via2(d, 0, yp + CHOP_DRIVER_ROWS["phase2"])
-    _chop_via2(d, 0, CHOP_BUS["phase2"])
+    drawing.rect("Metal2", -0.3, yp + CHOP_DRIVER_ROWS["phase1"] - 0.15, 0.3, CHOP_BUS["phase1"])
+    drawing.rect("Metal3", -0.3, yp + CHOP_DRIVER_ROWS["phase2"] - 0.145, 0.3, CHOP_BUS["phase2"] + 0.145)
+    via2(drawing, 0, yp + CHOP_DRIVER_ROWS["phase2"])
+    via2(drawing, 0, CHOP_BUS["phase2"])
 
     # clock driver: gate contacts and drain vias onto the channel tracks
     ends = {"phase1": [-0.3, 0.3], "phase2": [-0.25, 0.25], "ck": [-10.6]}  # trunks; ck long enough to label
     for _, x0, side, wn, wp, ngp, net_g, net_d in CHOP_DRIVER:
-        xg, xd = _chop_inverter(d, x0, side, wn, wp, ngp)
+        xg, xd = chopper_inverter(drawing, x0, side, wn, wp, ngp)
         y = yp + CHOP_DRIVER_ROWS[net_g]
-        _chop_box(d, "Cont", xg, y, 0.16, 0.16)
-        _chop_via1(d, xg, y, m1=(0.29, 0.32), m2=None)
-        _chop_via1(d, xd, yp + CHOP_DRIVER_ROWS[net_d], m1=None, m2=None)
+        centred_box(drawing, "Cont", xg, y, 0.16, 0.16)
+        via1(drawing, xg, y, m1=(0.29, 0.32), m2=None)
+        via1(drawing, xd, yp + CHOP_DRIVER_ROWS[net_d], m1=None, m2=None)
         ends.setdefault(net_g, []).append(xg)
         ends.setdefault(net_d, []).append(xd)
     for net, xs in ends.items():
         y = yp + CHOP_DRIVER_ROWS[net]
-        d.rect("Metal2", min(xs) - 0.25, y - 0.15, max(xs) + 0.25, y + 0.15)
+        drawing.rect("Metal2", min(xs) - 0.25, y - 0.15, max(xs) + 0.25, y + 0.15)
 
     # a, b, ya, yb at the top, joining the columns' verticals (input at x = +-1.9 and +-6.9, output at
     # +-4.3 and +-9.3); a crosses over b on the axis, an M3 Z over b's M2 Z
     ty, (t2, t3) = CHOP_TOP["ya"], CHOP_TOP["a"]
     for s in (-1, 1):
-        d.rect("Metal2", s * 9.7, ty - 0.25, s * 3.9, ty + 0.25)  # ya, yb
-    d.rect("Metal2", -7.3, t2 - 0.25, -0.755, t2 + 0.25)  # a, left
-    d.rect("Metal2", 0.755, t3 - 0.25, 2.3, t3 + 0.25)  # a, right
-    d.rect("Metal3", -1.045, t2 - 0.25, 0.25, t2 + 0.25)
-    d.rect("Metal3", -0.25, t2 - 0.25, 0.25, t3 + 0.25)
-    d.rect("Metal3", -0.25, t3 - 0.25, 1.045, t3 + 0.25)
-    _chop_via2(d, -0.9, t2)
-    _chop_via2(d, 0.9, t3)
-    d.rect("Metal2", -2.3, t3 - 0.25, 0.25, t3 + 0.25)  # b, left
-    d.rect("Metal2", -0.25, t2 - 0.25, 0.25, t3 + 0.25)
-    d.rect("Metal2", -0.25, t2 - 0.25, 7.3, t2 + 0.25)  # b, right
+        drawing.rect("Metal2", s * 9.7, ty - 0.25, s * 3.9, ty + 0.25)  # ya, yb
+    drawing.rect("Metal2", -7.3, t2 - 0.25, -0.755, t2 + 0.25)  # a, left
+    drawing.rect("Metal2", 0.755, t3 - 0.25, 2.3, t3 + 0.25)  # a, right
+    drawing.rect("Metal3", -1.045, t2 - 0.25, 0.25, t2 + 0.25)
+    drawing.rect("Metal3", -0.25, t2 - 0.25, 0.25, t3 + 0.25)
+    drawing.rect("Metal3", -0.25, t3 - 0.25, 1.045, t3 + 0.25)
+    via2(drawing, -0.9, t2)
+    via2(drawing, 0.9, t3)
+    drawing.rect("Metal2", -2.3, t3 - 0.25, 0.25, t3 + 0.25)  # b, left
+    drawing.rect("Metal2", -0.25, t2 - 0.25, 0.25, t3 + 0.25)
+    drawing.rect("Metal2", -0.25, t2 - 0.25, 7.3, t2 + 0.25)  # b, right
 
     # taps and wells: ntap rails (vdd) joined by M2 straps at both edges, one ptap rail (vss)
     for name, y in (("ntap1", CHOP_Y["ntap_driver"]), ("ptap1", CHOP_Y["ptap"]), ("ntap1", CHOP_Y["ntap_switch"])):
-        d.pcell(name, -10.0, y, w="20u", l="1u")
-        d.rect("Metal1", -CHOP_STRAP[1], y + 0.03, CHOP_STRAP[1], y + 0.97)
+        drawing.pcell(name, -10.0, y, w="20u", l="1u")
+        drawing.rect("Metal1", -CHOP_STRAP[1], y + 0.03, CHOP_STRAP[1], y + 0.97)
     for s in (-1, 1):
-        d.rect("Metal2", s * CHOP_STRAP[0], CHOP_Y["ntap_driver"] + 0.03, s * CHOP_STRAP[1], CHOP_Y["ntap_switch"] + 0.97)
+        drawing.rect("Metal2", s * CHOP_STRAP[0], CHOP_Y["ntap_driver"] + 0.03, s * CHOP_STRAP[1], CHOP_Y["ntap_switch"] + 0.97)
         for y in (CHOP_Y["ntap_driver"], CHOP_Y["ntap_switch"]):
             for dy in (0.25, 0.75):
-                _chop_via1(d, s * sum(CHOP_STRAP) / 2, y + dy, m1=None, m2=None)
-    d.rect("NWell", -CHOP_HALF, 0, CHOP_HALF, yp + 0.62)
-    d.rect("NWell", -CHOP_HALF, CHOP_Y["switch_p"] - 0.62, CHOP_HALF, CHOP_Y["ntap_switch"] + 1.7)
-    d.rect("pSD", -10.7, yp - 6.4, 6.7, yp + 0.4)
-    d.rect("pSD", -10.2, CHOP_Y["switch_p"] - 0.4, 10.2, CHOP_Y["switch_p"] + 8.4)
-    box = d.cell.bbox()
-    d.cell.shapes(layout.layer(44, 0)).insert(box.enlarged(300, 300))  # ThickGateOx over every device
+                via1(drawing, s * sum(CHOP_STRAP) / 2, y + dy, m1=None, m2=None)
+    drawing.rect("NWell", -CHOP_HALF, 0, CHOP_HALF, yp + 0.62)
+    drawing.rect("NWell", -CHOP_HALF, CHOP_Y["switch_p"] - 0.62, CHOP_HALF, CHOP_Y["ntap_switch"] + 1.7)
+    drawing.rect("pSD", -10.7, yp - 6.4, 6.7, yp + 0.4)
+    drawing.rect("pSD", -10.2, CHOP_Y["switch_p"] - 0.4, 10.2, CHOP_Y["switch_p"] + 8.4)
+    box = drawing.cell.bbox()
+    drawing.cell.shapes(layout.layer(44, 0)).insert(box.enlarged(300, 300))  # ThickGateOx over every device
 
     # ports
     # a and b sit where their wires to the two switches are equally long (5.4 um on each side, counted
     # down to track T2), ya and yb halfway between their two columns
-    d.label("Metal2", "a", -1.5, t2)
-    d.label("Metal2", "b", 1.5, t2)
-    d.label("Metal2", "ya", -6.8, ty)
-    d.label("Metal2", "yb", 6.8, ty)
-    d.label("Metal2", "ck", -10.3, yp + CHOP_DRIVER_ROWS["ck"])
-    d.label("Metal2", "vdd", -sum(CHOP_STRAP) / 2, 20.0)
-    d.label("Metal1", "vss", -9.0, CHOP_Y["ptap"] + 0.5)
-    return d
+    drawing.label("Metal2", "a", -1.5, t2)
+    drawing.label("Metal2", "b", 1.5, t2)
+    drawing.label("Metal2", "ya", -6.8, ty)
+    drawing.label("Metal2", "yb", 6.8, ty)
+    drawing.label("Metal2", "ck", -10.3, yp + CHOP_DRIVER_ROWS["ck"])
+    drawing.label("Metal2", "vdd", -sum(CHOP_STRAP) / 2, 20.0)
+    drawing.label("Metal1", "vss", -9.0, CHOP_Y["ptap"] + 0.5)
+    return drawing
 
 
 # input stage

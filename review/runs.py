@@ -16,7 +16,7 @@ CROSSING_BENCHES = ["main", "loop", "swing", "noise", "startup", "offset", "chop
 WORKERS = 6
 OUT = ROOT / "build/review"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_hot_3v0"]
-FIGURE = re.compile(r"(\w+)=(-?[0-9.]+(?:e[+-]?[0-9]+)?)")
+FIGURE = re.compile(r"(\w+)=([^,]+)")
 
 # one gate shifted by 1 mV, in a test copy of the input stage
 SHIFTS = {
@@ -25,15 +25,28 @@ SHIFTS = {
 }
 
 
+class RunFailed(Exception):
+    pass
+
+
 def simulate(bench, corner, out, *defines, config=CONFIG, options=("--schematic",)):
     command = ["signoff", "sim", config, bench, "--corner", corner, *options, "--out", str(out)]
     for define in defines:
         command += ["-D", define]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     line = next((line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")), None)
-    if result.returncode != 0 or line is None or "exited" in line:
-        sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    return {name: float(value) for name, value in FIGURE.findall(line)}
+    figures = {name: figure(value) for name, value in FIGURE.findall(line.split(":", 1)[1])} if line else {}
+    if result.returncode != 0 or not figures or any(word in line for word in ("exited", "failed", "ngspice")):
+        raise RunFailed(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    return figures
+
+
+def figure(text):
+    """A number, or the range that a run of several samples prints (-3.3..2.9(sigma 4.4)) as it stands."""
+    try:
+        return float(text)
+    except ValueError:
+        return text
 
 
 def shifted_copy(case):
@@ -95,13 +108,17 @@ def stress(corners):
 
 
 def crossings(corners):
-    options = {"offset": ["--samples", "1"], "swing": ["--at", "vdd=3.0"]}
+    options = {"offset": ["--samples", "2"], "swing": ["--at", "vdd=3.0"]}
     jobs = [(bench, corner) for corner in corners for bench in CROSSING_BENCHES]
 
     def run(job):
         bench, corner = job
-        return simulate(bench, corner, OUT / f"crossings_{bench}_{corner}", config=CROSSINGS,
-                        options=options.get(bench, []))
+        try:
+            return simulate(bench, corner, OUT / f"crossings_{bench}_{corner}", config=CROSSINGS,
+                            options=options.get(bench, []))
+        except RunFailed as error:
+            print(error, file=sys.stderr)
+            return {"failed": "see above"}
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(zip(jobs, pool.map(run, jobs)))
@@ -109,7 +126,8 @@ def crossings(corners):
         figures = {}
         for bench in CROSSING_BENCHES:
             figures.update({f"{bench}.{name}": value for name, value in results[bench, corner].items()})
-        print(corner, " ".join(f"{name}={value:.4g}" for name, value in figures.items()))
+        print(corner, " ".join(f"{name}={value:.4g}" if isinstance(value, float) else f"{name}={value}"
+                               for name, value in figures.items()))
 
 
 if __name__ == "__main__":
@@ -121,4 +139,7 @@ if __name__ == "__main__":
     parser.add_argument("--corner", action="append", help="in place of the run's own corners")
     arguments = parser.parse_args()
     function, corners = runs[arguments.run]
-    function(arguments.corner or corners)
+    try:
+        function(arguments.corner or corners)
+    except RunFailed as error:
+        sys.exit(str(error))
