@@ -24,11 +24,11 @@ layout-pictures:
 	$(KLAYOUT_PYTHON) layout/core.py --pictures doc
 
 # main figures of the amplifier at the typical corner
-typical: setup
+typical: setup extract
 	signoff sim signoff/firmchop.toml main --corner tt
 
 # one bench at one corner while designing: make bench BENCH=offset CORNER=ss_hot
-bench:
+bench: extract
 	signoff sim signoff/firmchop.toml $(BENCH) --corner $(CORNER)
 
 pytest:

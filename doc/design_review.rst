@@ -3,10 +3,12 @@ Design review
 
 Each fault below was found in the plan before any design work, with a failing case worked by
 hand against the specification, the kit's model files and the sign-off command. Each has a
-fix that the plan carries and a test or run that covers it. Results are from schematic runs on
-2026-12-23. The runs are ``make review-r1``, ``make review-r2``, ``make review-r6``,
-``make review-r7`` and ``make review-stress`` (``review/runs.py`` on ``review/review.toml``),
-the pytest suite, and ``signoff run signoff/firmchop.toml``.
+fix that the plan carries and a test or run that covers it. The runs are ``make review-r1``,
+``make review-r2``, ``make review-r6``, ``make review-r7`` and ``make review-stress``
+(``review/runs.py`` on ``review/review.toml``, schematics), ``make crossings`` (on the extracted
+core), the pytest suite, ``signoff run signoff/firmchop.toml`` and ``signoff run
+signoff/core.toml``, all on 2026-12-23. The review runs of R1, R2, R5 and R7 probe devices by
+their schematic names, so they run on the schematics. The rows L1 and L2 cover the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +52,10 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
        reach the fast one's within 2%.
      - Offset step check and start-up target in ``measure``; their pytest cases with a flat
        output; the planted fault ``tests/faults/startup_gate_tied.patch``.
-     - Met. A flat output gives no figure in every bench's tests. The planted fault makes the
-       output never settle at tt (``tests/test_startup_fault.py``). ``signoff run`` cannot count
-       it as caught, because a row without a figure is an error there; listed in
-       signoff/pending with the reason.
+     - Met. A flat output gives no figure in the offset bench's tests, and a failing settle_us
+       (the rest of the run after the ramp, a lower bound) in the start-up bench's. ``signoff
+       run`` counts the planted fault as caught: with the start-up device's gate on vbn the
+       output never settles at the corners where the bias does not start from leakage.
    * - R4
      - The model's ripple would use the nominal chopped offset, three orders of magnitude below
        that of real samples.
@@ -92,3 +94,105 @@ the pytest suite, and ``signoff run signoff/firmchop.toml``.
      - The noise row at every corner; ``make review-r7`` prints each group's share at ss_hot.
      - Met. 19.5 nV/rtHz at ss_hot (limit 22), gm1 304 uS there. Sinks 12.2, input pair 12.1,
        mirror 6.8, divider 4.9, input chopper 3.6 nV/rtHz, the rest under 1.
+   * - L1
+     - A linear gradient of threshold or current factor across the core unbalances the matched
+       pairs that chopping does not cover (sinks, cascodes and mirror) and the input pair's
+       halves, and extraction shows no gradient.
+     - high
+     - Input quad ABBA ABBA ABBA ABBA in finger pairs along one row, a dummy at each end, in an
+       n-well of its own on tail. Sinks in seven rows, f1 f2 f2 (both) f1 f1 f2 from the bottom,
+       so the two centroids meet in both directions, with a dummy at each row end. NMOS and
+       PMOS cascodes A2 B4 A4 ... B4 A2 and the mirror m1 m2 m2 m1, each symmetric about its
+       centre. The chopper's four gates mirror-symmetric about the cell's axis, with equal wire
+       from each input to its straight and crossed outputs.
+     - ``tests/test_matching.py`` extracts the drawn GDS with KLayout and compares the gate
+       centroids of each pair. The offset row on the extracted core under mismatch.
+     - MATCHING_RESULT
+   * - L2
+     - One drain strip of the input quad drawn to the other folding node gives two ga fingers on
+       f2. DRC passes and the offset bench cannot tell it from mismatch.
+     - medium
+     - LVS of each drawn cell against its schematic.
+     - The planted fault ``tests/faults/quad_drain_on_f2.patch`` on ``signoff run
+       signoff/core.toml``.
+     - Met. The fault fails lvs (8 PMOS in the layout against 7 in the schematic) and ``signoff``
+       counts it as caught. DRC stays clean with it.
+
+
+Corner crossings
+----------------
+
+The specification's ranges allow corners beyond the five of the sign-off run: fast and hot at
+low supply, and passives that are fast while the transistors are slow, or slow while they are
+fast. ``make crossings`` runs every bench of a block's row once at each of them on the extracted
+core (``review/crossings.toml``), with two fixed-seed mismatch samples for the offset and the
+swing at 3.0 V. No crossing stopped a block or missed a row, so none needed a change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS, passives, vdd, temperature
+     - Gain (V/V)
+     - Idd (uA)
+     - Phase margin (deg)
+     - Swing high, low at 3.0 V (mV)
+     - Noise (nV/rtHz)
+     - Start-up (us)
+     - Offset, 2 samples (uV)
+     - Chopper, A1 (V/V, dB)
+   * - ff_hot_3v0
+     - ff, bcs, 3.0 V, 125 C
+     - 100.1
+     - 261.2
+     - 89.26
+     - 32.6, 38.1
+     - 17.6
+     - 34
+     - -2.8 and 3.3
+     - 1.000, 95.9
+   * - ss_bcs_cold
+     - ss, bcs, 3.0 V, -40 C
+     - 100.0
+     - 162.7
+     - 89.23
+     - 24.8, 22.0
+     - 12.9
+     - 34
+     - -4.6 and 2.2
+     - 1.000, 101.6
+   * - ss_bcs_hot
+     - ss, bcs, 3.0 V, 125 C
+     - 100.1
+     - 268.6
+     - 89.25
+     - 37.9, 45.3
+     - 18.0
+     - 34
+     - -3.3 and 2.9
+     - 1.000, 98.1
+   * - ff_wcs_cold
+     - ff, wcs, 3.6 V, -40 C
+     - 100.1
+     - 130.6
+     - 89.38
+     - 20.7, 17.6
+     - 13.5
+     - 44
+     - -4.0 and 3.3
+     - 1.000, 114.7
+   * - ff_wcs_hot
+     - ff, wcs, 3.6 V, 125 C
+     - 100.1
+     - 210.6
+     - 89.40
+     - 31.9, 37.2
+     - 18.9
+     - 44
+     - -3.1 and 3.4
+     - 1.000, 101.6
+
+The supply current reaches 268.6 uA at ss_bcs_hot and 261.2 uA at ff_hot_3v0, above the 250 uA
+that the specification sets at the typical corner only. The constant-gm bias raises its current
+when the rppd units are at bcs and the transistors are hot, so a user who budgets the supply at
+the hot end must allow about 270 uA.
