@@ -107,7 +107,14 @@ their schematic names, so they run on the schematics. The rows L1 and L2 cover t
        from each input to its straight and crossed outputs.
      - ``tests/test_matching.py`` extracts the drawn GDS with KLayout and compares the gate
        centroids of each pair. The offset row on the extracted core under mismatch.
-     - MATCHING_RESULT
+     - Met. The pair's two sides, the cascodes and the mirror have the same gate centroid to the
+       nanometre, so a linear gradient in any direction cancels in them. The sinks' centroids
+       meet in y and lie 0.165 um apart in x, because each side has an odd 63 fingers. A
+       gradient of 1 mV of threshold per mm along x then leaves 0.17 uV between the sinks, against
+       0.12 mV sigma of random threshold mismatch between them. The
+       chopper's four gates are mirror images about its axis. The offset row on the extracted
+       core gave at most 5.4 uV over 50 samples (limit 25 uV). The test finds the planted quad
+       fault (a 2.96 um centroid shift).
    * - L2
      - One drain strip of the input quad drawn to the other folding node gives two ga fingers on
        f2. DRC passes and the offset bench cannot tell it from mismatch.
