@@ -83,9 +83,11 @@ their schematic names, so they run on the schematics. The rows L1 and L2 cover t
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met. 1.04 CPU s per chop period at 1e-4 and 1.66 at 1e-5; offset 0.933 uV against
-       0.932 uV. The whole of ``.ci/run`` in a fresh clone took 12 min 13 s of wall time and
-       80 CPU min on 8 cores, of which ``signoff run`` was about 10 min.
+     - Met. 1.04 CPU s per chop period at 1e-4 and 1.66 at 1e-5 (schematics); offset 0.933 uV
+       against 0.932 uV. With the drawn core extracted and its fingers merged, the whole of
+       ``.ci/run`` in a fresh clone took 10 min 6 s of wall time and 69 CPU min on 8 cores. The
+       extraction with one device a finger took 3.6 times the CPU time of the schematic on the
+       main bench, which would have put CI past 30 minutes (doc/design_notes.rst).
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.

@@ -37,8 +37,9 @@ Every figure below comes from one run, `signoff run signoff/firmchop.toml` on 20
 (sign-off 1.6c, ngspice 45), with the chopper and the input stage simulated from their C-only
 extraction and the other four blocks as schematics. The source column says "extracted core"
 for that netlist. signoff labels such a run "on the schematic", because not every block is
-drawn. The per-corner values are in build/signoff/firmchop/spec/values.csv after the run. The
-offset rows hold ten fixed-seed mismatch samples at each corner.
+drawn. The per-corner values are in build/signoff/firmchop/spec/values.csv after the run, and
+`.ci/run` in a fresh clone gave the same values. The offset rows hold ten fixed-seed mismatch
+samples at each corner.
 
 | Row | Limit | Worst | At | Other corners | Source |
 |---|---|---|---|---|---|
