@@ -118,10 +118,22 @@ their widths, junction areas and perimeters summed per net (``layout/fingers.py`
 reduction that LVS makes before it compares. Every extracted capacitance is kept, and the
 operating point and the CPU time are those of the schematic again.
 
+KLU in place of the default solver was tried for the CPU time as well, and its transient
+operating point failed on the extracted netlist at tt.
+
 Wider sink fingers were tried first to cut the device count (36 fingers of 9.63 um a side). They
 carry more current per width than the 5.5 um vbn unit in the bias, which moved gp 26 mV (tt) and
 41 mV (ss_hot) away from c1 against 13 mV and 27 mV before, so the sinks keep their 5.5 um
 fingers.
+
+Folding-node capacitance of the interdigitated sinks
+----------------------------------------------------
+
+The first drawing interdigitated the two sinks finger by finger inside every row, which ran the
+f1 and f2 drain buses side by side over the whole array. The extraction gave 191 fF on each
+folding node, 90 fF of it between f1 and f2. The sinks are now drawn one drain net a row, in
+seven rows (f1, f2, f2, a shared centre row, f1, f1, f2 from the bottom), which keeps their
+centroids together and brings each folding node to 104 fF, 9 fF of it to the other.
 
 First-stage gain from operating points
 --------------------------------------
