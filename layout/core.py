@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.label": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.label": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal3.label": (30, 25), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal3.label": (30, 25), "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
 }
 
 
@@ -256,7 +256,7 @@ def draw_chopper(layout):
     drawing.rect("pSD", -10.7, yp - 6.4, 6.7, yp + 0.4)
     drawing.rect("pSD", -10.2, CHOP_Y["switch_p"] - 0.4, 10.2, CHOP_Y["switch_p"] + 8.4)
     box = drawing.cell.bbox()
-    drawing.cell.shapes(layout.layer(44, 0)).insert(box.enlarged(300, 300))  # ThickGateOx over every device
+    drawing.cell.shapes(drawing.layer("ThickGateOx")).insert(box.enlarged(300, 300))  # over every device
 
     # ports
     # a and b sit where their wires to the two switches are equally long (5.4 um on each side, counted
