@@ -145,4 +145,4 @@ are the pytest suite and `signoff run` on every configuration in signoff/:
 signoff/pending lists what is not met or not built, one row each with its reason, and CI
 prints it. Today that is the real-number model with its row model_agreement, the datasheet and
 the second circuit fault, which must move a figure of the model. The stretch row offset_stretch
-is missed by one sample of fifty and gates nothing.
+is missed by one sample of fifty, gates nothing, and is listed there too.
