@@ -4,7 +4,7 @@ import numpy as np
 
 from . import MeasureError
 from .contributions import grouped, read_values
-from .averages import period_average, period_averages
+from .averages import line_amplitude, period_average, period_averages, window
 from .crossover import phase_margin, unity_crossover
 from .edges import rising_edges, settle_time, step_time
 from .interpolation import loglog
@@ -68,10 +68,17 @@ def offset(directory, skip=15, count=30, settle=10, step_count=5):
     if abs(gain / NOMINAL_GAIN - 1) > STEP_TOLERANCE:
         raise MeasureError(f"offset.dat: step gain {gain:g}, not {NOMINAL_GAIN:g} within {STEP_TOLERANCE:.0%}")
 
+    # chop ripple over the offset window, for the model's ripple record
+    start, stop = edges[first], edges[first + count]
+    ripple = np.ptp(window(time, output, start, stop)[1])
+    line = line_amplitude(time, output, start, stop, count / (stop - start))
+
     held = read_record(directory, "held.dat", ["vout"], rows=1, increasing=False)
     return [
         ("vos_uv", (output_offset / gain - source_offset) * 1e6),
         ("held_uv", held.column("vout")[-1] / gain * 1e6),
+        ("ripple_mv", ripple * 1e3),
+        ("line_200k_mv", line * 1e3),
     ]
 
 

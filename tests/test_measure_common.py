@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.averages import period_average, window_average  # noqa: E402
+from measure.averages import line_amplitude, period_average, window_average  # noqa: E402
 from measure.edges import rising_edges, settle_time, step_time  # noqa: E402
 from measure.records import read_record  # noqa: E402
 
@@ -206,3 +206,10 @@ def test_command_line_faults(tmp_path):
     with contextlib.redirect_stderr(io.StringIO()) as err:
         assert main(["noise"], {}) == 1
     assert "SIGNOFF_DIR" in err.getvalue()
+
+
+def test_line_amplitude_of_a_sine():
+    time = np.concatenate(([0.0], np.sort(np.random.default_rng(1).uniform(0, 50e-6, 800)), [50e-6]))
+    values = 1.0 + 3e-3 * np.sin(2 * np.pi * 200e3 * time + 0.7)
+    assert line_amplitude(time, values, 0.0, 50e-6, 200e3) == pytest.approx(3e-3, rel=5e-3)
+    assert line_amplitude(time, values, 0.0, 50e-6, 400e3) < 3e-5

@@ -48,10 +48,14 @@ def test_known_answer(tmp_path):
     rising, step = write_offset(tmp_path)
     result = figures(run_command("offset", tmp_path))
     vos, held = expected(rising, step)
-    assert list(result) == ["vos_uv", "held_uv"]
+    assert list(result) == ["vos_uv", "held_uv", "ripple_mv", "line_200k_mv"]
     assert result["vos_uv"] == pytest.approx(vos, abs=1e-4)
     assert result["held_uv"] == pytest.approx(held, abs=1e-3)
     assert result["vos_uv"] == pytest.approx(11.5, abs=0.1)
+
+    # a square of 20 mV peak, the drift adding over the 29 periods between the outer half periods
+    assert result["ripple_mv"] == pytest.approx(40 + DRIFT * 29 * PERIOD * 1e3, abs=0.05)
+    assert result["line_200k_mv"] == pytest.approx(4 / np.pi * 20, rel=2e-3)
 
 
 def test_negative_offset_keeps_its_sign(tmp_path):
