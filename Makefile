@@ -4,7 +4,7 @@ CORNER ?= tt
 DRAWN := chopper input_stage
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings
+.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings datasheet
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -49,3 +49,7 @@ crossings: setup extract
 
 clean:
 	rm -rf build
+
+# datasheet tables and typical curves from a sign-off run folder, committed
+datasheet:
+	$(PYTHON) doc/generate.py $(or $(RUN),build/signoff/firmchop)
