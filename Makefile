@@ -4,7 +4,7 @@ CORNER ?= tt
 DRAWN := chopper input_stage
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings datasheet
+.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model crossings datasheet spectra ripple
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -40,7 +40,7 @@ signoff: extract
 test: setup extract pytest signoff
 
 # design review runs, outside CI; results go to doc/design_review.rst
-review-r1 review-r2 review-r6 review-r7 review-stress: review-%: setup
+review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model: review-%: setup
 	$(PYTHON) review/runs.py $*
 
 # corner crossings on the extracted core, outside CI
@@ -53,3 +53,7 @@ clean:
 # datasheet tables and typical curves from a sign-off run folder, committed
 datasheet:
 	$(PYTHON) doc/generate.py $(or $(RUN),build/signoff/firmchop)
+
+# long records of the model, from the parameters of the last sign-off run, outside CI
+spectra ripple: setup
+	$(PYTHON) -m model.$@ $(or $(RUN),build/signoff/firmchop)

@@ -27,12 +27,12 @@ from measure.benches import NOISE_FREQUENCY, NOMINAL_GAIN, RAMP_TOLERANCE, SETTL
 from measure.crossover import phase_margin, unity_crossover  # noqa: E402
 from measure.edges import settle_time  # noqa: E402
 from measure.interpolation import loglog  # noqa: E402
+from measure import records  # noqa: E402
 from measure.records import NUMBER, read_record  # noqa: E402
 
 CONFIG = "signoff/firmchop.toml"
 RUN = "build/signoff/firmchop"
 HEADER = ["row", "where", "value", "unit", "netlist"]
-FIGURE_LINE = re.compile(rf"(\w+) = ({NUMBER})")
 DIGITS = 5
 PICTURE = {"figsize": (6, 4), "dpi": 100}
 PICTURE_LIMIT = 100_000
@@ -182,22 +182,10 @@ def read_values(path, limits):
 
 
 def read_figures(folder):
-    path = folder / "post.log"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    figures = {}
-    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.fullmatch(line.strip())
-        if not match or not math.isfinite(float(match[2])):
-            raise DatasheetError(f"{path}: line {line_number} is not 'name = number': {line.strip()[:60]!r}")
-        if match[1] in figures:
-            raise DatasheetError(f"{path}: {match[1]} printed twice")
-        figures[match[1]] = float(match[2])
-    if not figures:
-        raise DatasheetError(f"{path}: no figure")
-    return figures
+    try:
+        return records.read_figures(folder / "post.log")
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def post_figure(folder, name):
@@ -405,6 +393,45 @@ def quiescent(run, limits, report, run_text):
     return "\n".join(lines) + "\n"
 
 
+MODEL_FIGURES = [
+    ("gm1_us", "First-stage transconductance gm1", "uS", 4),
+    ("a1_db", "First-stage gain gm1/go1", "dB", 4),
+    ("a2", "Output stage gain into 10 kOhm and 50 pF", "V/V", 4),
+    ("f2_khz", "Output stage pole, gates held", "kHz", 4),
+    ("cc_pf", "Miller capacitance, gp plus gn", "pF", 4),
+    ("divider_gain", "Divider, 1/beta", "V/V", 6),
+    ("en_white_nv", "White input noise, 200 kHz", "nV/rtHz", 4),
+    ("fc_khz", "Flicker corner", "kHz", 3),
+    ("flicker_exponent", "Flicker exponent", "", 3),
+    ("model_gain", "Model, output over 1 mV", "V/V", 6),
+    ("transistor_gain", "Transistors, output over 1 mV", "V/V", 6),
+    ("error_pct", "Model against transistors", "%", 3),
+]
+
+
+def model(run, limits, report, run_text):
+    corners = [corner["name"] for corner in limits["corner"]]
+    figures = {}
+    for corner in corners:
+        try:
+            figures[corner] = records.read_figures(run / "spec" / "model" / corner / "command.log")
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        missing = [name for name, *_ in MODEL_FIGURES if name not in figures[corner]]
+        if missing:
+            raise DatasheetError(f"model bench at {corner}: no {' '.join(missing)}")
+
+    table = [[f"{label} ({unit})" if unit else label, *(number(figures[corner][name], digits) for corner in corners)]
+             for name, label, unit, digits in MODEL_FIGURES]
+    text = ("The model bench takes each parameter from a block simulation at the corner, with the chopper and the "
+            "input stage from their extraction, and runs the model and the whole amplifier on transistors with 1 mV "
+            "at the input. Gains are averages over 30 whole chop periods after 15.")
+    lines = [comment(run_text, report), "", "Model parameters", "================", ""]
+    lines += wrap(text) + [""]
+    lines += list_table(["Parameter", *corners], table)
+    return "\n".join(lines) + "\n"
+
+
 def series(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
@@ -589,6 +616,7 @@ def generate(run, project=ROOT, doc=None, run_text=None):
     texts = {
         "characteristics.rst": characteristics(limits, values, config, report, run_text),
         "quiescent.rst": quiescent(run, limits, report, run_text),
+        "model.rst": model(run, limits, report, run_text),
     }
     pictures = {}
     try:

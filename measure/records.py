@@ -6,6 +6,7 @@ import numpy as np
 from . import MeasureError
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+FIGURE_LINE = re.compile(rf"(\w+) = ({NUMBER})")
 
 
 class Record:
@@ -61,3 +62,23 @@ def read_record(directory, name, columns, rows=2, increasing=True):
         number = lines[2 + int(np.argmin(np.diff(table[:, 0]) > 0))][0]
         raise MeasureError(f"{name}: scale {names[0]} does not increase at line {number}")
     return record
+
+
+def read_figures(path):
+    """Figures that a post script printed, one "name = number" a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    figures = {}
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if not match or not np.isfinite(float(match[2])):
+            raise MeasureError(f"{path}: line {line_number} is not 'name = number': {line.strip()[:60]!r}")
+        if match[1] in figures:
+            raise MeasureError(f"{path}: {match[1]} printed twice")
+        figures[match[1]] = float(match[2])
+    if not figures:
+        raise MeasureError(f"{path}: no figure")
+    return figures

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -118,3 +119,14 @@ def run(parameters, vin, periods, folder, *, chopping=True, noise=False, seed=1,
         raise MeasureError("averages.txt: periods out of order")
     samples = read_columns(folder / "samples.txt", sample_periods * steps_per_period, "samples.txt")
     return Result(averages[:, 1], samples[:, 0], samples[:, 1], 1 / CLOCK_HZ / steps_per_period)
+
+
+def parameters_of(run, corner):
+    """Parameters that the model bench of a sign-off run took from its block simulations at one corner."""
+    path = Path(run) / "spec/model" / corner / "parameters.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing, run the model bench first")
+    try:
+        return checked(json.loads(path.read_text()))
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None

@@ -1,8 +1,9 @@
-"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings."""
+"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model."""
 
 import argparse
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "review/review.toml"
 CROSSINGS = "review/crossings.toml"
+FAULT = "tests/faults/divider_unit_dropped.patch"
 CROSSING_CORNERS = ["ff_hot_3v0", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
 CROSSING_BENCHES = ["main", "loop", "swing", "noise", "startup", "offset", "chopper_cell", "input_stage_cell"]
 WORKERS = 6
@@ -107,6 +109,20 @@ def stress(corners):
         print(corner, " ".join(f"{name}={value:.3g}" for name, value in figures.items()))
 
 
+def fault_model(corners):
+    folder = OUT / "fault_model"
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(ROOT / "cells", folder / "cells")
+    with open(ROOT / FAULT) as patch:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(folder)], stdin=patch, check=True)
+
+    for corner in corners:
+        for case, cells in (("nominal", "cells"), ("fault", (folder / "cells").relative_to(ROOT))):
+            figures = simulate("model", corner, OUT / f"fault_model_{case}_{corner}", f"cells={cells}")
+            print(f"{corner}  {case}  " + "  ".join(f"{name}={figures[name]:.5g}"
+                                                     for name in ("model_gain", "transistor_gain", "error_pct")))
+
+
 def crossings(corners):
     options = {"offset": ["--samples", "2"], "swing": ["--at", "vdd=3.0"]}
     jobs = [(bench, corner) for corner in corners for bench in CROSSING_BENCHES]
@@ -133,7 +149,7 @@ def crossings(corners):
 if __name__ == "__main__":
     runs = {"r1": (r1, ["tt", "ss_hot"]), "r2": (r2, CORNERS), "r6": (r6, ["tt"]), "r7": (r7, ["ss_hot"]),
             "stress": (stress, ["ff_hot"]),
-            "crossings": (crossings, CROSSING_CORNERS)}
+            "crossings": (crossings, CROSSING_CORNERS), "fault_model": (fault_model, ["tt"])}
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=runs)
     parser.add_argument("--corner", action="append", help="in place of the run's own corners")

@@ -133,6 +133,9 @@ MARGIN = {"tt": (60.0, 62.0), "ss_hot": (57.5, 58.0), "ff_cold": (70.0, 71.0)}
 SETTLE = {"tt": 30.0, "ss_hot": 95.0, "ff_cold": 12.0}
 SWING = {"tt": 40.0, "ss_hot": 35.0, "ff_cold": 21.0}
 CURRENT = {"tt": 150.5, "ss_hot": 210.3, "ff_cold": 99.0}
+MODEL = {"gm1_us": 340.0, "a1_db": 99.5, "a2": 8.5, "f2_khz": 220.0, "cc_pf": 24.0, "divider_gain": 100.004,
+         "en_white_nv": 15.4, "fc_khz": 11.6, "flicker_exponent": 1.14, "model_gain": 99.9923,
+         "transistor_gain": 100.0814, "vos_held_uv": 3e-6}
 
 
 def value_lines():
@@ -193,6 +196,13 @@ def write_run(run):
         write_post(folder, pm_deg=min(high, low), pm_high_deg=high, pm_low_deg=low, crossover_khz=20.0)
         write_loop(folder / "loop_high.dat", high, 20e3)
         write_loop(folder / "loop_low.dat", low, 21e3)
+
+        # the model bench prints to its command log, the error differing at each corner
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        error = {"tt": -0.09, "ss_hot": 0.25, "ff_cold": -1.5}[corner]
+        (folder / "command.log").write_text("".join(f"{name} = {value:.10g}\n"
+                                                    for name, value in {"error_pct": error, **MODEL}.items()))
 
         folder = spec / "startup" / corner
         write_post(folder, settle_us=SETTLE[corner], bias_slow_pct=0.01)
@@ -325,6 +335,22 @@ def test_quiescent(project):
     assert rows["ss_hot"]["Held offset, lowest (uV)"] == "-1461 (sample 2)"
     assert rows["ff_cold"]["Held offset, highest (uV)"] == "62.5 (sample 2)"
     assert "highest at ss_hot, 210.3 uA" in " ".join(text.split())
+
+
+def test_model_table(project):
+    generated(project)
+    rows = table((project / "project" / "doc" / "generated" / "model.rst").read_text())
+    assert rows[0] == ["Parameter", *CORNERS]
+    found = {row[0]: row[1:] for row in rows[1:]}
+    assert found["Model against transistors (%)"] == ["-0.09", "0.25", "-1.5"]
+    assert found["First-stage transconductance gm1 (uS)"] == ["340"] * 3
+    assert found["Divider, 1/beta (V/V)"] == ["100.004"] * 3
+
+
+def test_missing_model_figure(project):
+    log = project / "run" / "spec" / "model" / "ss_hot" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("cc_pf")))
+    fails(project, "model bench at ss_hot: no cc_pf")
 
 
 def test_pictures(project):
