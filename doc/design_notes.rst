@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while designing the first cut, each with its cause and fix. Figures are from
+Failures met while designing, each with its cause and fix. Figures are from
 schematic runs with ``signoff sim`` unless a note says otherwise.
 
 Folded branch short of its current
@@ -143,3 +143,25 @@ the first stage's own input moves by about 0.11 uV. At the simulator tolerances 
 benches that step is lost in the convergence error, so the bench solves its operating points at
 reltol 1e-6, vntol 10 nV and abstol 1 pA. With abstol at 10 fA the second operating point failed
 at ss_cold. The result at tt was 101.35 dB at all three tolerance sets that were tried.
+
+Flicker of the model from a 1/f fit
+-----------------------------------
+
+The model bench first fitted en^2 (1 + fc/f) to the input noise density of ``.noise`` from 10 Hz
+to 10 kHz. The fit gave a negative white level at tt, because the kit's flicker noise falls as
+f^-1.14 and not as 1/f, so the low-frequency points pull the fit's 1/f term above the data near
+the corner. The white level is now the density at 200 kHz, and a power law is fitted to the
+excess over it from 1 Hz to 1 kHz, which gives the exponent and the corner (1.144 and 11.6 kHz at
+tt). The model's noise source makes that power law, and its unchopped spectrum follows the
+transistors' ``.noise`` within the scatter of the record (doc/spectra.png).
+
+Model noise silent in Verilator
+-------------------------------
+
+The first noise source drew its numbers with ``$dist_normal``. Icarus ran it as intended, but the
+same model built with Verilator 5.046 gave a noiseless output with no warning. The source now
+draws from its own xorshift64* generator through a Box-Muller transform, and both simulators give
+the same record to the last digit for the same seed. Icarus runs the model bench. With the noise on
+it ran about 5000 steps a second, so a 16 s spectrum record of 64 million steps would take more
+than three hours, and ``make spectra`` builds the model with Verilator, which ran both records in
+85 s.

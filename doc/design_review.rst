@@ -1,14 +1,15 @@
 Design review
 =============
 
-Each fault below was found in the plan before any design work, with a failing case worked by
-hand against the specification, the kit's model files and the sign-off command. Each has a
-fix that the plan carries and a test or run that covers it. The runs are ``make review-r1``,
-``make review-r2``, ``make review-r6``, ``make review-r7`` and ``make review-stress``
+The faults R1 to R7 were found in the plan before any design work, with a failing case worked
+by hand against the specification, the kit's model files and the sign-off command. Each has a
+fix that the plan carries and a test or run that covers it. The rows L1 and L2 cover the drawn
+core, and M1 the real-number model. The runs are ``make review-r1``, ``make review-r2``, ``make
+review-r6``, ``make review-r7``, ``make review-stress`` and ``make review-fault_model``
 (``review/runs.py`` on ``review/review.toml``, schematics), ``make crossings`` (on the extracted
-core), the pytest suite, ``signoff run signoff/firmchop.toml`` and ``signoff run
-signoff/core.toml``, all on 2026-12-23. The review runs of R1, R2, R5 and R7 probe devices by
-their schematic names, so they run on the schematics. The rows L1 and L2 cover the drawn core.
+core), ``make ripple`` (the model), the pytest suite, ``signoff run signoff/firmchop.toml`` and
+``signoff run signoff/core.toml``, all on 2026-12-23. The review runs of R1, R2, R5 and R7 probe
+devices by their schematic names, so they run on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -61,10 +62,13 @@ their schematic names, so they run on the schematics. The rows L1 and L2 cover t
        that of real samples.
      - medium
      - Ripple per millivolt of chopped offset, and for the largest held offset among the samples.
-     - The model's ripple against one sample's transient at tt.
-     - Not run: the model is not built yet (signoff/pending). For scale, the transistor offset
-       bench gave 37 mV peak to peak of output ripple for a held offset of 1.18 mV (tt,
-       sample 1).
+     - ``make ripple``: the model's ripple for the largest held offset among the tt samples
+       against that sample's transient, over the same 30 chop periods.
+     - Met. The offset bench now prints each sample's ripple. For tt sample 5 (held offset
+       -1285 uV) the transistors give 39.42 mV peak to peak and 16.38 mV at 200 kHz, the model
+       39.12 mV and 16.62 mV, -0.8% and +1.5%. Per millivolt of held offset the model gives
+       24.0 (ss_hot) to 38.9 mV (ff_cold) peak to peak, and 54.3 mV for the largest held offset
+       of the 50 samples (-1461 uV, ff_hot sample 5).
    * - R5
      - At 3.6 V the drivers, switches and output devices exceed the kit's 3.3 V gate rating, and
        short switches are outside it even at 3.3 V.
@@ -96,6 +100,16 @@ their schematic names, so they run on the schematics. The rows L1 and L2 cover t
      - The noise row at every corner; ``make review-r7`` prints each group's share at ss_hot.
      - Met. 19.5 nV/rtHz at ss_hot (limit 22), gm1 304 uS there. Sinks 12.2, input pair 12.1,
        mirror 6.8, divider 4.9, input chopper 3.6 nV/rtHz, the rest under 1.
+   * - M1
+     - One unit dropped from the divider's series string, with its neighbour rewired to fb, gives
+       a gain of 91. The model would hide it if its gain were a typed-in 100.
+     - medium
+     - The model takes the divider ratio from a simulation of the divider cell at each corner.
+     - The planted fault ``tests/faults/divider_unit_dropped.patch`` on ``signoff run
+       signoff/firmchop.toml``, and ``make review-fault_model`` for the model's figures.
+     - Met. The fault fails row function at every corner and ``signoff`` counts it as caught.
+       At tt on the schematics the model's gain moves from 99.992 to 90.994 and the transistors'
+       from 100.07 to 91.065, so model_agreement holds at -0.078% and -0.079%.
    * - L1
      - A linear gradient of threshold or current factor across the core unbalances the matched
        pairs that chopping does not cover (sinks, cascodes and mirror) and the input pair's
@@ -205,3 +219,16 @@ The supply current reaches 268.6 uA at ss_bcs_hot and 261.2 uA at ff_hot_3v0, ab
 that the specification sets at the typical corner only. The constant-gm bias raises its current
 when the rppd units are at bcs and the transistors are hot, so a user who budgets the supply at
 the hot end must allow about 270 uA.
+
+
+Loop gain above the crossover
+-----------------------------
+
+The loop bench injects its test voltage between the divider tap fb and the amplifier's inverting
+input. Above 2 MHz its loop gain rises again, to -9 dB at 100 MHz on the extracted core, because
+the amplifier's input capacitance loads the injection point against the divider's source
+impedance. ``signoff sim review/review.toml loop_buffered --corner tt --schematic`` breaks the loop
+behind an ideal buffer at fb (``review/loop_buffered.sp``) and sweeps to 1 GHz. Its loop gain falls
+steadily, -59.6 dB at 10 MHz and -135.9 dB at 1 GHz, with the same 89.3 degree margin at the
+20 kHz crossover, so there is no second crossover. The sign-off bench keeps its injection, whose
+margin agrees.

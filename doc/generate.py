@@ -295,7 +295,7 @@ def characteristics(limits, values, config, report, run_text):
         limit_min = number(row["min"]) if "min" in row else "none"
         limit_max = number(row["max"]) if "max" in row else "none"
         unit = row.get("unit") or "none"
-        source = "real-number model" if row["figure"].startswith("model.") else transistors
+        source = f"real-number model against {transistors}" if row["figure"].startswith("model.") else transistors
         row_values = values[name]
 
         if not row_values:

@@ -300,7 +300,8 @@ def test_characteristics(project, order):
     assert rows["supply_current"]["Worst"] == "150.5"
 
     assert rows["function"]["Source"] == "transistors, extracted core (chopper, input stage), other blocks schematic"
-    assert rows["model_agreement"]["Source"] == "real-number model"
+    assert rows["model_agreement"]["Source"] == ("real-number model against transistors, extracted core (chopper, input stage), "
+                                                 "other blocks schematic")
     assert {row["Run"] for row in rows.values()} == {"signoff/firmchop.toml, SIGNOFF OPEN"}
     assert list(rows)[-1] == "offset_stretch (stretch)"
     assert "2 of the 6 values of offset_stretch lie outside the specification's limits." in " ".join(text.split())

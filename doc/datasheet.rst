@@ -1,0 +1,271 @@
+firmchop
+========
+
+firmchop is a chopper-stabilized operational amplifier with a rail-to-rail class-AB output,
+placed in a non-inverting gain of 100 by an on-chip rppd divider. It reads resistive bridges and
+thermopiles on IHP SG13G2 with sg13_hv devices, from 3.0 to 3.6 V and -40 to 125 C. Its
+untrimmed residual input offset stays within 25 uV and its input noise density within 22 nV/rtHz
+over corners and mismatch.
+
+An input chopper modulates the bridge signal ahead of a PMOS-input folded cascode. A fold chopper
+at the low-impedance folding nodes and a load chopper across the PMOS cascode mirror return the
+signal to DC before the second stage. The offset and 1/f noise of the input pair, the current
+sinks and the mirror are modulated to the 200 kHz chopping frequency instead, and the Miller
+integrator of the output stage averages them to a small triangular ripple at the output. The
+output stage is a Miller-compensated class-AB stage with a floating control that sets its
+quiescent current, and a constant-gm beta multiplier with its own start-up biases every block.
+
+Block diagram
+-------------
+
+::
+
+   clk ----------+----------------------+----------------------+
+                 |                      |                      |
+          [chopper input]         [chopper fold]         [chopper load]
+                 |                      |                      |
+   inp ---+--> ga, gb --> PMOS pair --> f1, f2 --> s1, s2 --> NMOS cascodes --> c1n, gn
+          |                  ^  tail       ^ sinks                              |
+   fb  ---+                  |             |                     [class-AB control]
+          |               [bias: beta multiplier, start-up,          |  and its copy
+          |                cascode replicas]                        |
+          |            PMOS mirror --> m1, m2 --> t1, t2 --> PMOS cascodes --> c1, gp
+          |                                                          |
+          |                                  gp, gn --> [output stage] --> out
+          |                                        Miller caps from out to gp and gn
+   out ---+-- 99 kOhm --- fb --- 1 kOhm --- ref                       [divider]
+
+The divider is 20 identical 9 kOhm rppd units, 11 in series from out to fb and 9 in parallel
+from fb to ref, so the end resistance of the units and its temperature coefficient cancel in the
+ratio.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 50
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp
+     - input
+     - Non-inverting input, from the bridge
+   * - ref
+     - input
+     - Reference of the divider and of the output, mid-supply
+   * - out
+     - output
+     - Output, ref plus 100 times the input
+   * - clk
+     - input
+     - Chopping clock, vdd-level CMOS, 200 kHz, 50% duty
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - supply
+     - Ground and substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 40
+
+   * - Parameter
+     - Range
+     - Note
+   * - Supply vdd
+     - 3.0 to 3.6 V
+     - Above 3.3 V the gates are overstressed (see Exceptions)
+   * - Temperature
+     - -40 to 125 C
+     -
+   * - Clock frequency
+     - 200 kHz
+     - The loop crosses over at 20 kHz, a tenth of it
+   * - Clock duty
+     - 50%, within 1 ns
+     - A duty error d leaves 2d times the held offset as residual offset
+   * - Clock edges
+     - 5 ns, through 100 Ohm
+     - Each chopper has its own clock driver
+   * - Source resistance
+     - up to 1 kOhm
+     - The bridge, at mid-supply common mode
+   * - ref
+     - vdd/2
+     - Low impedance, it carries the divider and load currents
+   * - Load
+     - 10 kOhm and 50 pF to ref
+     - Phase margin and swing rows hold into this load
+
+Electrical characteristics
+--------------------------
+
+The rows below are the specification's. Every figure comes from ``signoff run
+signoff/firmchop.toml``, with the chopper and the input stage simulated from their C-only
+extraction and the class-AB control, output stage, bias and divider as schematics. signoff
+calls such a run "on the schematic" because not every block is drawn. The noise row is an
+estimate from ``.noise`` of the amplifier with the clock held in one phase, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+.. include:: generated/characteristics.rst
+   :start-line: 2
+
+Input currents, CMRR and PSRR
+-----------------------------
+
+.. include:: generated/characterisation.rst
+
+Supply current and held offset
+------------------------------
+
+.. include:: generated/quiescent.rst
+   :start-line: 5
+
+Output ripple
+-------------
+
+The held offset of the input pair, the sinks and the mirror reaches the output as a triangle at
+200 kHz, because the Miller integrator ramps up and down with it in alternate half periods. Its
+amplitude follows the held offset, not the small residual offset, so it is given per millivolt
+of held offset and for the largest held offset of the 50 offset samples. ``make ripple`` runs
+the real-number model over 1000 chop periods with the parameters of each corner from the last
+sign-off run, and compares it with the transistor transient of one offset sample at tt.
+
+.. include:: generated/ripple.rst
+
+Typical curves
+--------------
+
+.. figure:: loop.png
+
+   Loop gain at gain 100 with the clock held high and low, tt and ff_cold, into 10 kOhm and
+   50 pF. Transistors with the extracted core, loop bench of ``signoff run
+   signoff/firmchop.toml``. Above 2 MHz the curve shows the loading of the injection point at
+   fb, not a second crossover (see Exceptions).
+
+.. figure:: noise.png
+
+   Input noise density with the clock held high at every corner, an estimate from ``.noise``.
+   Transistors with the extracted core, noise bench of ``signoff run signoff/firmchop.toml``.
+
+.. figure:: offset.png
+
+   Residual input offset of the 50 mismatch samples, ten at each corner. Transistors with the
+   extracted core, offset bench of ``signoff run signoff/firmchop.toml``.
+
+.. figure:: startup.png
+
+   Output after a 1 us supply ramp with the clock running and 1 mV at the input, tt and the
+   slowest corner. Transistors with the extracted core, startup bench of ``signoff run
+   signoff/firmchop.toml``.
+
+.. figure:: spectra.png
+
+   Output noise of the real-number model at tt, referred to the input, with chopping on and off,
+   over 16 s (``make spectra``). The dotted line is the transistors' ``.noise`` with the clock
+   held, from the model bench. Above about 20 kHz the closed loop and the whole-period averaging
+   of the record roll the output off.
+
+.. figure:: ripple.png
+
+   Output ripple at tt for the largest held offset among the tt samples, transistors with the
+   extracted core (offset bench) against the real-number model (``make ripple``).
+
+.. include:: generated/spectra.rst
+
+Real-number model
+-----------------
+
+model/firmchop.sv is a SystemVerilog real-number model of the amplifier, one module a block. The
+input chopper modulates inp minus fb. The input stage turns it, with its held offset and its
+noise, into a current gm1 times the input, and the fold and load demodulation multiply that
+current by the clock's sign again. The current drives the first-stage output node (gp and gn
+together) with its conductance go1 and the Miller capacitance Cc to the output. The output stage
+has the gain a2 and the pole f2 that it shows into 10 kOhm and 50 pF with its gates held, and
+clamps at its output limits. The divider returns beta times the output to fb. The noise source
+adds white noise and a flicker power law, from a seeded xorshift generator that Icarus and
+Verilator draw alike.
+
+The model bench of ``signoff run signoff/firmchop.toml`` takes every parameter from a block
+simulation at the corner (``model/blocks.py``, decks in benches/model), runs the model and the
+whole amplifier on transistors with 1 mV at the input, and prints their gains and the difference
+as row model_agreement.
+
+.. include:: generated/model.rst
+   :start-line: 5
+
+Application notes
+-----------------
+
+Bridge connection
+   The bridge's output goes to inp and its common mode should sit at mid-supply, where every
+   figure of this datasheet is taken. ref must be driven from a low-impedance mid-supply
+   reference, because the divider's 1 kOhm leg and the load return to it. A bridge of up to
+   1 kOhm adds its own thermal noise to the figures above, which exclude the source.
+
+Clock
+   The clock must be a vdd-level CMOS clock of 200 kHz with 50% duty. A duty error d leaves 2d
+   times the held offset as residual offset, so 1 ns of duty error with a 1.5 mV held offset
+   gives 0.6 uV. A clock that stops leaves the held offset of up to 1.5 mV at the input. The
+   clock runs while the supply ramps up, and the output settles within 100 us of the ramp's end.
+
+Ripple filtering
+   The output carries the chop ripple at 200 kHz, up to 54 mV peak to peak for the largest held
+   offset of the samples. An ADC whose decimation filter averages over whole chop periods (a
+   sinc filter with a notch at 200 kHz) removes it. Otherwise a first-order RC filter at 2 kHz
+   reduces it by 40 dB. Sampling the output at a fixed phase of the clock turns the ripple into
+   an offset of up to half its peak to peak, so it must be avoided.
+
+Layout
+------
+
+The core is drawn by layout/core.py with the kit's PCells. The input pair is a common-centroid
+quad ABBA ABBA ABBA ABBA with dummies in an n-well of its own, the sinks are interdigitated in
+seven rows, and the chopper is mirror-symmetric. ``signoff run signoff/core.toml`` signs the two
+drawn cells off alone, with zero DRC errors, an LVS match and their function rows at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - chopper
+     - 24.6 x 43.5 um
+     - 1069 um2
+   * - input_stage
+     - 214.2 x 85.1 um
+     - 18228 um2
+
+.. figure:: input_stage.png
+
+   The input stage as drawn (``make layout-pictures``).
+
+.. figure:: chopper.png
+
+   The chopper as drawn (``make layout-pictures``).
+
+Exceptions
+----------
+
+* The specification's 3.6 V exceeds the kit's 3.3 V gate rating of sg13_hv. At ff_hot the clock
+  drivers see 3.63 V, the load switches 3.61 V and the output devices 3.39 V of gate drive and
+  3.58 V across them (``make review-stress``). Every device keeps the lengths at which the kit
+  states its rating, 0.6 um for NMOS and 0.5 um for PMOS.
+* The stretch row offset_stretch (at most 5 uV) is missed by one of the 50 samples, -5.42 uV at
+  ss_cold, sample 2. It gates nothing.
+* The supply current is bounded at tt only. It reaches 268.8 uA at ff_hot and 268.6 uA at the
+  crossing of slow transistors with fast passives at 125 C, so a supply budget for the hot end
+  must allow about 270 uA.
+* Above 2 MHz the loop gain of the loop bench rises again, to -9 dB at 100 MHz, because the
+  amplifier's input capacitance loads the injection point at fb. With the loop broken behind an
+  ideal buffer at fb (``signoff sim review/review.toml loop_buffered --corner tt --schematic``)
+  the loop gain falls steadily to -136 dB at 1 GHz with the same 89.3 degree margin at 20 kHz, so
+  there is no second crossover.
