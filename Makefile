@@ -4,7 +4,7 @@ CORNER ?= tt
 DRAWN := chopper input_stage
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings
+.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress crossings characterise
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -46,6 +46,10 @@ review-r1 review-r2 review-r6 review-r7 review-stress: review-%: setup
 # corner crossings on the extracted core, outside CI
 crossings: setup extract
 	$(PYTHON) review/runs.py crossings
+
+# datasheet figures on the extracted core, outside CI; results go to doc/generated/characterisation.rst
+characterise: setup extract
+	$(PYTHON) review/runs.py characterise
 
 clean:
 	rm -rf build

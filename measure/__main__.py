@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, benches
+from . import MeasureError, benches, characterise
 
 
 class Parser(argparse.ArgumentParser):
@@ -16,13 +16,17 @@ def parser():
     top = Parser(prog="python3 -m measure")
     choices = top.add_subparsers(dest="bench", required=True, parser_class=Parser)
 
-    for name in ("main", "offset", "gain"):
+    for name in ("main", "offset", "gain", "inputs", "cmrr", "psrr"):
         bench = choices.add_parser(name)
         bench.add_argument("--skip", type=int, default=15, help="periods left out after the start")
         bench.add_argument("--count", type=int, default=30, help="periods averaged")
     choices.choices["gain"].add_argument("--ideal", type=float, default=benches.NOMINAL_GAIN, help="ideal gain")
 
-    for name in ("loop", "noise", "swing", "startup", "noise_devices"):
+    sine = choices.add_parser("psrr_sine")
+    sine.add_argument("--skip", type=int, default=20, help="chop periods left out after the start")
+    sine.add_argument("--cycles", type=int, default=1, help="ripple periods measured")
+
+    for name in ("loop", "noise", "swing", "startup", "noise_devices", "common_mode"):
         choices.add_parser(name)
     return top
 
@@ -40,7 +44,8 @@ def main(argv=None, environ=None):
             raise MeasureError("SIGNOFF_DIR is not set")
 
         with np.errstate(all="raise"):
-            figures = getattr(benches, bench)(directory, **options)
+            module = characterise if bench in characterise.BENCHES else benches
+            figures = getattr(module, bench)(directory, **options)
         for name, value in figures:
             if not np.isfinite(value):
                 raise MeasureError(f"{name} is not finite")

@@ -1,11 +1,11 @@
-"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings."""
+"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|characterise."""
 
 import argparse
 import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +17,37 @@ WORKERS = 6
 OUT = ROOT / "build/review"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_hot_3v0"]
 FIGURE = re.compile(r"(\w+)=([^,]+)")
+
+# datasheet figures on the extracted core, bench by bench with its options and corners (None: all five)
+CHARACTERISE = "review/characterise.toml"
+CHARACTERISE_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CHARACTERISE_BENCHES = [
+    ("inputs", [], None),
+    ("common_mode", ["--schematic"], None),
+    ("cmrr", [], None),
+    ("psrr", [], None),
+    ("psrr_sine", [], ["tt"]),
+]
+CHARACTERISE_WORKERS = 3
+CHARACTERISATION = ROOT / "doc/generated/characterisation.rst"
+DIGITS = {"nA": ".3f", "V": ".2f", "uV": ".2f", "dB": ".1f"}
+
+# figure, row label, unit, worst (lowest, highest or largest magnitude), figure that marks a bound
+DATASHEET = [
+    ("inputs.ib_na", "Input bias current, mean of inp and inn", "nA", "magnitude", None),
+    ("inputs.ios_na", "Input offset current, inp minus inn", "nA", "magnitude", None),
+    ("common_mode.low_v", "Lowest working common mode", "V", "highest", None),
+    ("common_mode.headroom_v", "Common-mode headroom below vdd", "V", "highest", None),
+    ("cmrr.vos_low_uv", "Offset at 0.2 V common mode", "uV", "magnitude", None),
+    ("cmrr.vos_mid_uv", "Offset at mid-supply common mode", "uV", "magnitude", None),
+    ("cmrr.vos_high_uv", "Offset at vdd - 1.1 V common mode", "uV", "magnitude", None),
+    ("cmrr.cmrr_db", "DC CMRR, worst pair of levels", "dB", "lowest", "cmrr.cmrr_bound"),
+    ("psrr.vos_uv", "Offset at the corner's vdd", "uV", "magnitude", None),
+    ("psrr.vos_moved_uv", "Offset at vdd moved by 0.1 V", "uV", "magnitude", None),
+    ("psrr.psrr_dc_db", "DC PSRR", "dB", "lowest", "psrr.psrr_dc_bound"),
+    ("psrr.psrr_1k_db", "PSRR at 1 kHz, estimate from the loop held in one phase", "dB", "lowest", None),
+    ("psrr_sine.psrr_1k_db", "PSRR at 1 kHz, chopping, 20 mV supply sine", "dB", "lowest", None),
+]
 
 # one gate shifted by 1 mV, in a test copy of the input stage
 SHIFTS = {
@@ -130,10 +161,180 @@ def crossings(corners):
                                for name, value in figures.items()))
 
 
+def timed_simulate(job):
+    """One run in a worker process of its own, so that the children's CPU time is this run's alone."""
+    bench, corner, options = job
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        figures, failure = simulate(bench, corner, OUT / f"characterise_{bench}_{corner}", config=CHARACTERISE,
+                                    options=options), None
+    except RunFailed as error:
+        figures, failure = {}, str(error)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return figures, failure, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def characterise(corners):
+    jobs = [(bench, corner, options) for bench, options, only in CHARACTERISE_BENCHES
+            for corner in corners if only is None or corner in only]
+    with ProcessPoolExecutor(CHARACTERISE_WORKERS) as pool:
+        results = dict(zip([job[:2] for job in jobs], pool.map(timed_simulate, jobs)))
+
+    failed = [(job, failure) for job, (_, failure, _) in results.items() if failure]
+    for (bench, corner), failure in failed:
+        print(f"{bench} at {corner}:\n{failure}", file=sys.stderr)
+    CHARACTERISATION.parent.mkdir(parents=True, exist_ok=True)
+    CHARACTERISATION.write_text(characterisation(corners, results))
+    print(f"wrote {CHARACTERISATION.relative_to(ROOT)}")
+    if failed:
+        raise RunFailed(f"{len(failed)} of {len(jobs)} runs failed: "
+                        + ", ".join(f"{bench} at {corner}" for (bench, corner), _ in failed))
+
+
+def worst(entries, rule):
+    """The worst of (corner, value, bound) entries; a bound counts at its value, which errs low."""
+    key = {"lowest": lambda entry: entry[1], "highest": lambda entry: -entry[1],
+           "magnitude": lambda entry: -abs(entry[1])}[rule]
+    return min(entries, key=key)
+
+
+def datasheet_value(value, unit, bound):
+    text = f"{value:{DIGITS[unit]}}"
+    return f"≥ {text}" if bound else text
+
+
+def characterisation(corners, results):
+    rows = []
+    for figure, label, unit, rule, marker in DATASHEET:
+        bench, name = figure.split(".")
+        cells, entries, failed = [], [], False
+        for corner in corners:
+            if (bench, corner) not in results:
+                cells.append("")
+                continue
+            figures, failure, _ = results[bench, corner]
+            if failure or not isinstance(figures.get(name), float):
+                cells.append("failed")
+                failed = True
+                continue
+            bound = bool(figures.get(marker.split(".")[1])) if marker else False
+            cells.append(datasheet_value(figures[name], unit, bound))
+            entries.append((corner, figures[name], bound))
+
+        if failed or not entries:
+            summary = "failed"
+        else:
+            corner, value, bound = worst(entries, rule)
+            summary = datasheet_value(value, unit, bound) + (f" ({corner})" if len(entries) > 1 else "")
+        rows.append([label, unit, *cells, summary])
+
+    timing = [[bench, *(f"{results[bench, corner][2]:.0f}" if (bench, corner) in results else "" for corner in corners)]
+              for bench, _, _ in CHARACTERISE_BENCHES]
+    held, chopped = (results.get((bench, "tt"), ({}, "not run", 0))[0].get("psrr_1k_db")
+                     for bench in ("psrr", "psrr_sine"))
+    comparison = (f"At tt the chopped transient gave {chopped:.2f} dB, against {held:.2f} dB from the held loop."
+                  if isinstance(held, float) and isinstance(chopped, float) else "The two were not compared, "
+                  "because a run failed or did not run.")
+    return CHARACTERISATION_TEXT.format(figures=list_table(["Figure", "Unit", *corners, "Worst"], rows),
+                                        timing=list_table(["Bench", *corners], timing), comparison=comparison)
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(line.rstrip() for line in lines)
+
+
+CHARACTERISATION_TEXT = """\
+.. Generated by make characterise (review/runs.py) from transistor runs with the extracted core (chopper, input stage) and the other blocks schematic.
+
+Characterisation
+================
+
+These figures stand beside the specification's rows in the datasheet of firmchop, the chopper-stabilized
+amplifier in a non-inverting gain of 100. They come from ngspice runs at the specification's five
+corners, with the chopper and the input stage simulated from their C-only extraction and the other
+blocks from their schematics (``review/characterise.toml``). The common-mode range comes from
+operating points of the schematics, because it reads saturation margins by device name. Extracted
+capacitance leaves the operating point unchanged.
+
+{figures}
+
+Every transient bench is the standard bench, with a 1 kOhm bridge source at mid-supply, the clock at
+200 kHz through 100 Ohm with 5 ns edges, 10 kOhm and 50 pF from out to ref, and TSTEP of 20 ns.
+Averages are taken over 30 whole chop periods after 15 periods of settling.
+
+Input currents
+--------------
+
+The opamp and the divider are placed separately, and a zero-volt source in series with inp and with
+inn carries each pin's current, which is positive into the pin. The bias current is the mean of the two
+and the offset current is the current into inp less that into inn. The input is 1 mV, the main bench's
+condition, so a dead amplifier shows at its output. Each pin current is integrated in the deck and
+averaged as charge over the window, because the clock edges carry spikes of tens of microamperes that
+the trapezoid of the saved points misses by several times the average.
+
+At 27 C and below, the bias current is the solver's shunt resistance (rshunt of 1 TOhm on every node),
+which draws 5 pA into each pin. An operating point at tt with rshunt at 1 POhm gave 0.02 pA. At 125 C
+the junction leakage of the input switches dominates and flows out of the pins. The offset current is
+set by the charge that the input chopper carries from inn to inp in every period, and it depends on the
+capacitance at the pins. At tt the same bench without the 30 fF of estimated wire load on fb gave
+-0.33 nA in place of -0.63 nA.
+
+Common-mode range
+-----------------
+
+ref and the source are swept together from 0 V to vdd with the clock held high. A level works when the
+tail and both sides of the input pair are at least 50 mV above their saturation voltage and the output
+stays within 100 uV of its value at mid-supply (1 uV at the input). The range at a corner is the run of
+working levels through mid-supply. Its high end is set by the tail, and its low end by the output,
+which follows ref. Rounded inwards to 0.1 V from the worst corner, the range is 0.2 V to vdd - 1.1 V.
+
+CMRR and DC PSRR
+----------------
+
+For the CMRR, ref and the source's common mode are moved together to 0.2 V, vdd/2 and vdd - 1.1 V, so
+the output follows ref. The input-referred offset at each level is taken as the offset bench takes it,
+from chopped averages over the last 30 whole periods before a 1 mV step, divided by the gain of that
+step. The step gain must be 100 within 10%, which also shows that the amplifier works at the ends of
+the range. The CMRR is 20 log10 of the change of common mode over the change of offset, for the worse
+of the two pairs of adjacent levels. The outer pair is never worse than both.
+
+For the DC PSRR, the offset is taken in the same way at the corner's vdd and at vdd moved by 0.1 V
+towards the inside of 3.0 to 3.6 V (up at 3.0 V and 3.3 V, down at 3.6 V), with ref held at the
+corner's vdd/2.
+
+The offset agrees within 1 uV between reltol 1e-4 and 1e-5 (Design review, R6), and the CMRR bench's
+three offsets agreed within 0.01 uV at tt. A change of offset under 1 uV is therefore not resolved.
+Where the worst change is under it, the ratio is taken with 1 uV and marked as a lower bound (≥). With
+0.1 V of supply change that bound is 100 dB.
+
+PSRR at 1 kHz
+-------------
+
+An .ac run from a source in series with vdd to out, with the clock held high and then low, is referred
+to the input by the closed-loop gain at 1 kHz from a second .ac run from the source. The table gives the
+worse phase, as an estimate from the loop held in one phase. At tt one chopped transient carries 20 mV
+at 1 kHz on vdd and 1 mV at the input. Its output is projected on 1 kHz over one whole period of the
+ripple after 20 chop periods, and referred to the input by the DC gain of the same run.
+
+{comparison}
+
+CPU time
+--------
+
+CPU seconds of each run, ngspice included, with at most three runs at once.
+
+{timing}
+"""
+
+
 if __name__ == "__main__":
     runs = {"r1": (r1, ["tt", "ss_hot"]), "r2": (r2, CORNERS), "r6": (r6, ["tt"]), "r7": (r7, ["ss_hot"]),
             "stress": (stress, ["ff_hot"]),
-            "crossings": (crossings, CROSSING_CORNERS)}
+            "crossings": (crossings, CROSSING_CORNERS), "characterise": (characterise, CHARACTERISE_CORNERS)}
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=runs)
     parser.add_argument("--corner", action="append", help="in place of the run's own corners")

@@ -126,6 +126,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/:
 | `make bench BENCH=offset CORNER=ss_hot` | one bench at one corner |
 | `make review-r1` (r2, r6, r7, stress) | a design review run on the schematics |
 | `make crossings` | the corner crossings on the extracted core, outside CI |
+| `make characterise` | the datasheet figures (input currents, common-mode range, CMRR, PSRR) on the extracted core, outside CI, into doc/generated/characterisation.rst |
 
 ## Layout of the repository
 
@@ -133,12 +134,12 @@ are the pytest suite and `signoff run` on every configuration in signoff/:
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
 | layout/ | the klayout.db script of the drawn core, the finger merge and the extraction configuration |
-| benches/ | ngspice decks of the sign-off rows |
+| benches/ | ngspice decks of the sign-off rows and of the characterisation |
 | measure/ | measurement scripts that the decks' post steps call, `python3 -m measure BENCH` |
 | signoff/ | sign-off configurations of the amplifier and of the drawn core, their locked limits and the open items |
 | review/ | design review decks, their configuration and `runs.py` |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review table, design notes and pictures of the drawn cells |
+| doc/ | design review table, design notes, pictures of the drawn cells and, in doc/generated/, the characterisation |
 
 ## Open items
 
