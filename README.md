@@ -126,7 +126,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/:
 | `make bench BENCH=offset CORNER=ss_hot` | one bench at one corner |
 | `make review-r1` (r2, r6, r7, stress, fault_model) | a design review run on the schematics |
 | `make crossings` | the corner crossings on the extracted core, outside CI |
-| `make characterise` | input currents, CMRR and PSRR on the extracted core at every corner, outside CI |
+| `make characterise` | the datasheet figures (input currents, common-mode range, CMRR, PSRR) on the extracted core, outside CI, into doc/generated/characterisation.rst |
 | `make datasheet` | the datasheet's tables and curves from the last sign-off run |
 | `make spectra`, `make ripple` | the model's long records from the last sign-off run's parameters |
 
@@ -136,7 +136,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/:
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
 | layout/ | the klayout.db script of the drawn core, the finger merge and the extraction configuration |
-| benches/ | ngspice decks of the sign-off rows, and in benches/model those of the model's block simulations |
+| benches/ | ngspice decks of the sign-off rows and of the characterisation, and in benches/model those of the model's block simulations |
 | measure/ | measurement scripts that the decks' post steps call, `python3 -m measure BENCH` |
 | model/ | the real-number model, its bench top, the model bench (`python3 -m model.bench`) and the long records |
 | signoff/ | sign-off configurations of the amplifier and of the drawn core, their locked limits and the open items |
