@@ -95,7 +95,10 @@ Operating conditions
      - Each chopper has its own clock driver
    * - Source resistance
      - up to 1 kOhm
-     - The bridge, at mid-supply common mode
+     - The bridge
+   * - Input common mode
+     - 0.2 V to vdd - 1.1 V
+     - Every figure is taken at mid-supply
    * - ref
      - vdd/2
      - Low impedance, it carries the divider and load currents
@@ -114,12 +117,49 @@ estimate from ``.noise`` of the amplifier with the clock held in one phase, beca
 periodic noise analysis and its devices are silent in transient.
 
 .. include:: generated/characteristics.rst
-   :start-line: 2
+   :start-line: 5
 
 Input currents, CMRR and PSRR
 -----------------------------
 
+These figures come from ``make characterise``, which runs the benches of
+``review/characterise.toml`` once at each of the five corners on transistors, with the chopper and
+the input stage extracted. Every transient bench is the standard one (1 kOhm source at mid-supply,
+the clock through 100 Ohm with 5 ns edges, 10 kOhm and 50 pF to ref) and averages over 30 whole
+chop periods after 15.
+
 .. include:: generated/characterisation.rst
+
+Input bias and offset current
+   The opamp and the divider are placed separately, with a zero-volt source in series with inp
+   and with inn, and 1 mV at the input. Current into a pin is positive. Each pin current is
+   integrated in the deck and averaged as charge over the window, because the clock edges carry
+   spikes of tens of microamperes that the trapezoid of the saved points misses by several times
+   the average. At 27 C and below the bias current is only the solver's shunt (rshunt of 1 TOhm
+   on every node, 5 pA a pin), and at 125 C it is the junction leakage of the input switches,
+   flowing out of the pins. The offset current is the charge that the input chopper carries
+   between inn and inp in every period, so it grows with the capacitance at the pins.
+
+Common-mode range
+   ref and the source were swept together with the clock held high, on the schematics because the
+   check reads saturation margins by device name. A level works when the tail and both halves of
+   the pair keep 50 mV above saturation and the output follows within 100 uV. The tail sets the
+   upper end and the output, which follows ref, the lower. Over the five corners, rounded inwards,
+   the range is 0.2 V to vdd - 1.1 V.
+
+CMRR and DC PSRR
+   The offset is taken as the offset bench takes it, divided by the gain of a final 1 mV step,
+   which must be 100 within 10%. For the CMRR, ref and the source's common mode move together to
+   0.2 V, vdd/2 and vdd - 1.1 V, and the worse of the two adjacent pairs counts. For the DC PSRR,
+   vdd moves by 0.1 V towards the inside of 3.0 to 3.6 V with ref held. An offset change under
+   1 uV is below the resolution of the offset bench (Design review, R6), so such a ratio is given
+   as a lower bound (≥), 100 dB for 0.1 V of supply.
+
+PSRR at 1 kHz
+   An .ac from a source in series with vdd to out, with the clock held high and then low, is
+   referred to the input by the closed-loop gain at 1 kHz. The worse phase is given, as an estimate
+   from the loop held in one phase. At tt a chopped transient with 20 mV at 1 kHz on vdd gives the
+   same figure within 0.1 dB, so chopping does not improve the supply rejection at 1 kHz.
 
 Supply current and held offset
 ------------------------------

@@ -159,7 +159,9 @@ Model noise silent in Verilator
 -------------------------------
 
 The first noise source drew its numbers with ``$dist_normal``. Icarus ran it as intended, but the
-same model built with Verilator 5.046 gave a noiseless output with no warning. The source now
+same model built with Verilator 5.046 gave an output without noise and with no warning. A second
+build of the model showed the cause: Verilator makes the seed variable local to the process that
+draws and starts it afresh at every step, unless it is built with -fno-localize. The source now
 draws from its own xorshift64* generator through a Box-Muller transform, and both simulators give
 the same record to the last digit for the same seed. Icarus runs the model bench. With the noise on
 it ran about 5000 steps a second, so a 16 s spectrum record of 64 million steps would take more

@@ -351,21 +351,22 @@ def characteristics(limits, values, config, report, run_text):
     return "\n".join(lines) + "\n"
 
 
-def held_offsets(run, limits):
+def offset_samples(run, limits, name):
     row = row_by_figure(limits, "offset.vos_uv")
     samples = row.get("samples")
     if not samples:
         raise DatasheetError(f"row {row['name']}: no mismatch samples")
-    held = {}
+    found = {}
     for corner in row_corners(row, limits):
-        held[corner] = [(sample, post_figure(run / "spec" / "offset" / f"{corner}_sample_{sample}", "held_uv"))
-                        for sample in range(1, samples + 1)]
-    return row, held
+        found[corner] = [(sample, post_figure(run / "spec" / "offset" / f"{corner}_sample_{sample}", name))
+                         for sample in range(1, samples + 1)]
+    return row, found
 
 
 def quiescent(run, limits, report, run_text):
     supply_row = row_by_figure(limits, "main.idd_ua")
-    offset_row, held = held_offsets(run, limits)
+    offset_row, held = offset_samples(run, limits, "held_uv")
+    _, ripple = offset_samples(run, limits, "ripple_mv")
     table, currents = [], {}
     for corner in (corner["name"] for corner in limits["corner"]):
         currents[corner] = post_figure(run / "spec" / "main" / corner, "idd_ua")
@@ -373,10 +374,11 @@ def quiescent(run, limits, report, run_text):
         if corner in held:
             low = min(held[corner], key=lambda item: item[1])
             high = max(held[corner], key=lambda item: item[1])
+            largest = max(ripple[corner], key=lambda item: item[1])
             table.append([corner, current, f"{number(low[1], 4)} (sample {low[0]})",
-                          f"{number(high[1], 4)} (sample {high[0]})"])
+                          f"{number(high[1], 4)} (sample {high[0]})", f"{number(largest[1], 3)} (sample {largest[0]})"])
         else:
-            table.append([corner, current, "not measured", "not measured"])
+            table.append([corner, current, "not measured", "not measured", "not measured"])
 
     highest = max(currents, key=lambda corner: currents[corner])
     bounded = f"at {series(supply_row['corners'])} only" if "corners" in supply_row else "at every corner"
@@ -385,11 +387,13 @@ def quiescent(run, limits, report, run_text):
             f"{supply_row['name']}), and it is highest at {highest}, {number(currents[highest], 4)} uA. The held "
             "offset is the input offset with the clock stopped low, from the operating point of the offset bench, "
             f"over the {offset_row['samples']} mismatch samples at each corner. Chopping removes it, and what "
-            "remains is the residual offset of the electrical characteristics.")
+            "remains is the residual offset of the electrical characteristics. The held offset leaves a triangular "
+            "ripple at 200 kHz on the output, whose peak to peak the offset bench takes over the same 30 whole "
+            "periods as the offset.")
     lines = [comment(run_text, report), "", "Quiescent operation", "===================", ""]
     lines += wrap(text) + [""]
-    lines += list_table(["Corner", "Supply current (uA)", "Held offset, lowest (uV)", "Held offset, highest (uV)"],
-                        table)
+    lines += list_table(["Corner", "Supply current (uA)", "Held offset, lowest (uV)", "Held offset, highest (uV)",
+                         "Output ripple, largest (mV peak to peak)"], table)
     return "\n".join(lines) + "\n"
 
 

@@ -31,6 +31,9 @@ def line_amplitude(time, values, start, stop, frequency, points_per_period=100):
     # the record is linear between its points, the exponential is not
     dense = np.union1d(t, np.linspace(start, stop, int(round((stop - start) * frequency * points_per_period)) + 1))
     y = np.interp(dense, t, y)
+
+    # a window a little short of whole periods would leak the mean into the line
+    y = y - trapezoid(dense, y) / (stop - start)
     return 2 * abs(trapezoid(dense, y * np.exp(-2j * np.pi * frequency * dense))) / (stop - start)
 
 

@@ -46,18 +46,18 @@ def main(directory, skip=15, count=30):
     return [("gain", output / source), ("idd_ua", supply * 1e6)]
 
 
-def offset(directory, skip=15, count=30, settle=10, step_count=5):
-    record = read_record(directory, "offset.dat", ["time", "vout", "vin", "clk"])
-    time, output, source = record.column("time"), record.column("vout"), record.column("vin")
-    edges = rising_edges(time, record.column("clk"))
-    step = step_time(time, source)
+def step_response(name, time, output, source, edges, skip, count, settle, step_count):
+    """First period of the offset window, the last whole periods before the input step, and the step's gain."""
+    try:
+        step = step_time(time, source)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
 
-    # offset window: the last whole periods before the step
     before = int(np.searchsorted(edges, step, side="right"))
     if before - 1 < skip + count:
-        raise MeasureError(f"offset.dat: {max(before - 1, 0)} whole periods before the step, {skip + count} needed")
+        raise MeasureError(f"{name}: {max(before - 1, 0)} whole periods before the step, {skip + count} needed")
     if before + settle + step_count >= len(edges):
-        raise MeasureError(f"offset.dat: too few periods after the step, {settle + step_count} needed")
+        raise MeasureError(f"{name}: too few periods after the step, {settle + step_count} needed")
     first = before - 1 - count
     output_offset = period_average(time, output, edges, first, count)
     source_offset = period_average(time, source, edges, first, count)
@@ -66,7 +66,16 @@ def offset(directory, skip=15, count=30, settle=10, step_count=5):
 
     gain = (output_step - output_offset) / (source_step - source_offset)
     if abs(gain / NOMINAL_GAIN - 1) > STEP_TOLERANCE:
-        raise MeasureError(f"offset.dat: step gain {gain:g}, not {NOMINAL_GAIN:g} within {STEP_TOLERANCE:.0%}")
+        raise MeasureError(f"{name}: step gain {gain:g}, not {NOMINAL_GAIN:g} within {STEP_TOLERANCE:.0%}")
+    return first, gain, output_offset, source_offset
+
+
+def offset(directory, skip=15, count=30, settle=10, step_count=5):
+    record = read_record(directory, "offset.dat", ["time", "vout", "vin", "clk"])
+    time, output, source = record.column("time"), record.column("vout"), record.column("vin")
+    edges = rising_edges(time, record.column("clk"))
+    first, gain, output_offset, source_offset = step_response("offset.dat", time, output, source, edges,
+                                                              skip, count, settle, step_count)
 
     # chop ripple over the offset window, for the model's ripple record
     start, stop = edges[first], edges[first + count]

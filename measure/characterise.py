@@ -3,9 +3,9 @@ import sys
 import numpy as np
 
 from . import MeasureError
-from .averages import period_average, window_average
-from .benches import NOMINAL_GAIN, STEP_TOLERANCE, check_alive, chopped_averages
-from .edges import rising_edges, step_time
+from .averages import line_amplitude, period_average, window_average
+from .benches import NOMINAL_GAIN, STEP_TOLERANCE, check_alive, chopped_averages, step_response
+from .edges import rising_edges
 from .records import read_record
 
 BENCHES = ("inputs", "common_mode", "cmrr", "psrr", "psrr_sine")
@@ -61,25 +61,8 @@ def stepped_offset(directory, name, level, skip, count, settle, step_count):
     record = read_record(directory, name, ["time", "vout", "vin", "clk", level])
     time, output, source = record.column("time"), record.column("vout"), record.column("vin")
     edges = rising_edges(time, record.column("clk"))
-    try:
-        step = step_time(time, source)
-    except MeasureError as error:
-        raise MeasureError(f"{name}: {error}") from None
-
-    before = int(np.searchsorted(edges, step, side="right"))
-    if before - 1 < skip + count:
-        raise MeasureError(f"{name}: {max(before - 1, 0)} whole periods before the step, {skip + count} needed")
-    if before + settle + step_count >= len(edges):
-        raise MeasureError(f"{name}: too few periods after the step, {settle + step_count} needed")
-    first = before - 1 - count
-    output_offset = period_average(time, output, edges, first, count)
-    source_offset = period_average(time, source, edges, first, count)
-    output_step = period_average(time, output, edges, before + settle, step_count)
-    source_step = period_average(time, source, edges, before + settle, step_count)
-
-    gain = (output_step - output_offset) / (source_step - source_offset)
-    if abs(gain / NOMINAL_GAIN - 1) > STEP_TOLERANCE:
-        raise MeasureError(f"{name}: step gain {gain:g}, not {NOMINAL_GAIN:g} within {STEP_TOLERANCE:.0%}")
+    first, gain, output_offset, source_offset = step_response(name, time, output, source, edges,
+                                                              skip, count, settle, step_count)
     return output_offset / gain - source_offset, period_average(time, record.column(level), edges, first, count)
 
 
@@ -172,14 +155,8 @@ def psrr_sine(directory, skip=20, cycles=1):
     check_alive("psrr_sine.dat", output, NOMINAL_GAIN * source)
     gain = output / source
 
-    phase = 2 * np.pi * RIPPLE_FREQUENCY * time
-
-    def amplitude(values):
-        values = values - window_average(time, values, start, stop)
-        return 2 * np.hypot(window_average(time, values * np.sin(phase), start, stop),
-                            window_average(time, values * np.cos(phase), start, stop))
-
-    supply, ripple = amplitude(record.column("supply")), amplitude(record.column("vout"))
+    supply, ripple = (line_amplitude(time, record.column(name), start, stop, RIPPLE_FREQUENCY)
+                      for name in ("supply", "vout"))
     if supply < MINIMUM_RIPPLE or ripple == 0:
         raise MeasureError(f"psrr_sine.dat: ripple of {supply:g} V on the supply and {ripple:g} V at the output, "
                            f"at least {MINIMUM_RIPPLE:g} V on the supply needed")

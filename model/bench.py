@@ -69,7 +69,7 @@ def main(environ=None):
         if not np.isfinite(vdd):
             raise MeasureError("SIGNOFF_VDD is not set")
 
-        blocks.prepare(folder)
+        blocks.prepare(folder, environ.get("SIGNOFF_HEADER"), environ.get("SIGNOFF_NETLIST"))
         found = parameters(folder, vdd)
         (Path(folder) / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
         results = figures(found, *compare(folder, found))

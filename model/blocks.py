@@ -18,12 +18,15 @@ TRANSISTOR_DECK = ROOT / "benches/main.sp"
 CELL_INCLUDE = ".include ../cells/firmchop.spice"
 
 
-def prepare(folder):
-    """Parents without their .include lines, and the kit's OSDI models for ngspice run here."""
+def prepare(folder, header, netlist):
+    """Header and cells of the run under the names that the decks include, the parents without their
+    .include lines, and the kit's OSDI models for ngspice run here."""
     folder = Path(folder)
-    for name in ("header.spice", "cells.spice"):
-        if not (folder / name).is_file():
-            raise MeasureError(f"{name}: missing from {folder}")
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if not source or not Path(source).is_file():
+            raise MeasureError(f"{name}: the run's file {source!r} is missing")
+        if Path(source).resolve() != (folder / name).resolve():
+            shutil.copy(source, folder / name)
 
     lines = []
     for parent in PARENTS:

@@ -182,7 +182,7 @@ def write_run(run):
         write_post(spec / "main" / corner, gain=GAIN[corner], idd_ua=CURRENT[corner])
         for sample in (1, 2):
             write_post(spec / "offset" / f"{corner}_sample_{sample}", vos_uv=OFFSET[corner, sample],
-                       held_uv=HELD[corner, sample])
+                       held_uv=HELD[corner, sample], ripple_mv=abs(HELD[corner, sample]) * 0.03)
 
         # a power law is a straight line in log-log, so its value at 200 kHz is exact
         folder = spec / "noise" / corner
@@ -335,6 +335,8 @@ def test_quiescent(project):
     assert rows["tt"]["Held offset, highest (uV)"] == "333 (sample 2)"
     assert rows["ss_hot"]["Held offset, lowest (uV)"] == "-1461 (sample 2)"
     assert rows["ff_cold"]["Held offset, highest (uV)"] == "62.5 (sample 2)"
+    assert rows["ss_hot"]["Output ripple, largest (mV peak to peak)"] == "43.8 (sample 2)"
+    assert rows["tt"]["Output ripple, largest (mV peak to peak)"] == "24.4 (sample 1)"
     assert "highest at ss_hot, 210.3 uA" in " ".join(text.split())
 
 

@@ -213,3 +213,6 @@ def test_line_amplitude_of_a_sine():
     values = 1.0 + 3e-3 * np.sin(2 * np.pi * 200e3 * time + 0.7)
     assert line_amplitude(time, values, 0.0, 50e-6, 200e3) == pytest.approx(3e-3, rel=5e-3)
     assert line_amplitude(time, values, 0.0, 50e-6, 400e3) < 3e-5
+
+    # a window short of whole periods by 0.1% leaves the mean out of the line
+    assert line_amplitude(time, values, 0.0, 49.95e-6, 200e3) == pytest.approx(3e-3, rel=5e-3)

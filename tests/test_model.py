@@ -55,9 +55,12 @@ def test_ripple_follows_gm1_and_offset(tmp_path):
     offset = dict(TYPICAL, vos_held_v=1e-3)
     base = ripple(offset, tmp_path / "base")
 
-    # the current gm1 vos charges cc for half a period, the loop being far slower than the chopper
-    expected = offset["gm1_s"] * offset["vos_held_v"] / (2 * CLOCK_HZ) / offset["cc_f"]
-    assert base == pytest.approx(expected, rel=0.2)
+    # gm1 vos charges cc (1 + 1/a2) for half a period while the loop, at beta gm1 over that, pulls back
+    miller = offset["cc_f"] * (1 + 1 / offset["a2"])
+    slope = offset["gm1_s"] * offset["vos_held_v"] / miller
+    loop = offset["beta"] * offset["gm1_s"] / miller
+    expected = 2 * slope / loop * np.tanh(loop / (4 * CLOCK_HZ))
+    assert base == pytest.approx(expected, rel=0.08)
     assert ripple(dict(offset, gm1_s=680e-6), tmp_path / "gm1") == pytest.approx(2 * base, rel=0.05)
     assert ripple(dict(offset, vos_held_v=2e-3), tmp_path / "offset") == pytest.approx(2 * base, rel=0.02)
 
@@ -72,12 +75,14 @@ def test_output_limits_clamp(tmp_path):
 def test_noise_density(tmp_path):
     # held in one phase, the input noise reaches the output times 1/beta well below the 20 kHz crossover
     noisy = dict(TYPICAL, fc_hz=2e3, flicker_exponent=1.2)
-    result = simulate.run(noisy, 0.0, 10000, tmp_path, chopping=False, noise=True, steps_per_period=10)
-    frequency, power = welch(result.averages * noisy["beta"], fs=CLOCK_HZ, nperseg=2000)
-    for at in (200.0, 4e3):
-        expected = noisy["en_white_v"] ** 2 * (1 + (noisy["fc_hz"] / at) ** noisy["flicker_exponent"])
-        measured = np.mean(power[(frequency > 0.8 * at) & (frequency < 1.25 * at)])
-        assert measured == pytest.approx(expected, rel=0.25)
+    result = simulate.run(noisy, 0.0, 20000, tmp_path, chopping=False, noise=True, steps_per_period=4)
+    frequency, power = welch(result.averages * noisy["beta"], fs=CLOCK_HZ, nperseg=4000, detrend="linear")
+
+    # a flicker band and a white one, wide because 100 ms of flicker scatters by about 30%
+    for low, high, tolerance in ((250.0, 1e3, 0.3), (2.5e3, 6e3, 0.15)):
+        band = (frequency >= low) & (frequency <= high)
+        expected = np.mean(noisy["en_white_v"] ** 2 * (1 + (noisy["fc_hz"] / frequency[band]) ** 1.2))
+        assert np.mean(power[band]) == pytest.approx(expected, rel=tolerance, abs=0)
 
 
 def test_seed_sets_the_record(tmp_path):

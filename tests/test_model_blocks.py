@@ -16,7 +16,7 @@ def write_noise(directory, white=15e-9, corner=10e3, exponent=1.15):
 def test_noise_fit(tmp_path):
     write_noise(tmp_path)
     found = blocks.noise(tmp_path)
-    assert found["en_white_v"] == pytest.approx(15e-9 * np.sqrt(1 + (10e3 / 200e3) ** 1.15), rel=1e-3)
+    assert found["en_white_v"] == pytest.approx(15e-9 * np.sqrt(1 + (10e3 / 200e3) ** 1.15), rel=1e-3, abs=0)
     assert found["flicker_exponent"] == pytest.approx(1.15, rel=0.02)
     assert found["fc_hz"] == pytest.approx(10e3, rel=0.1)
 
@@ -41,7 +41,7 @@ def test_output_stage(tmp_path):
     found = blocks.output_stage(tmp_path)
     assert found["a2"] == pytest.approx(9.0, rel=1e-4)
     assert found["f2_hz"] == pytest.approx(220e3, rel=0.01)
-    assert found["cc_f"] == pytest.approx(24e-12, rel=1e-6)
+    assert found["cc_f"] == pytest.approx(24e-12, rel=1e-6, abs=0)
     assert (found["out_low_v"], found["out_high_v"]) == (0.03, 3.27)
 
 
@@ -59,7 +59,7 @@ def write_transfer(directory, name, value):
 def test_first_stage(tmp_path):
     write_transfer(tmp_path, "gm1.dat", -340e-6)
     write_transfer(tmp_path, "go1.dat", -4e-9)
-    assert blocks.first_stage(tmp_path) == pytest.approx({"gm1_s": 340e-6, "go1_s": 4e-9})
+    assert blocks.first_stage(tmp_path) == pytest.approx({"gm1_s": 340e-6, "go1_s": 4e-9}, abs=0)
 
 
 def test_first_stage_with_swapped_sign_fails(tmp_path):
@@ -97,3 +97,29 @@ def test_failed_simulation_is_an_error(tmp_path):
     (tmp_path / "broken.sp").write_text("broken deck\nx1 a b nosuchcell\n.end\n")
     with pytest.raises(MeasureError, match="ngspice failed"):
         blocks.simulate(tmp_path, "broken.sp")
+
+
+def test_prepare_takes_the_run_files(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    osdi = kit / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi.mkdir(parents=True)
+    for name in blocks.OSDI:
+        (osdi / name).write_text("")
+    run = tmp_path / "run"
+    run.mkdir()
+    (tmp_path / "header.sp").write_text(".temp 27\n")
+    (tmp_path / "netlist.sp").write_text(".subckt divider out fb ref vss\n.ends divider\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+
+    blocks.prepare(run, tmp_path / "header.sp", tmp_path / "netlist.sp")
+    assert (run / "header.spice").read_text() == ".temp 27\n"
+    assert (run / "cells.spice").read_text().startswith(".subckt divider")
+    assert ".include" not in (run / "parents.spice").read_text()
+    assert ".subckt firmchop" in (run / "parents.spice").read_text()
+    assert (run / ".spiceinit").read_text().count("osdi ") == len(blocks.OSDI)
+
+    (osdi / blocks.OSDI[0]).unlink()
+    with pytest.raises(MeasureError, match=blocks.OSDI[0]):
+        blocks.prepare(run, tmp_path / "header.sp", tmp_path / "netlist.sp")
+    with pytest.raises(MeasureError, match="cells.spice"):
+        blocks.prepare(run, tmp_path / "header.sp", None)

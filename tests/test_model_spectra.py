@@ -11,7 +11,7 @@ FREQUENCY = np.linspace(0.5, 100e3, 200000)
 def test_floor_and_corner():
     unchopped = 15e-9 * np.sqrt(1 + (11e3 / FREQUENCY) ** 1.15)
     floor, corner = spectra.floor_and_corner(FREQUENCY, np.full_like(FREQUENCY, 15e-9), unchopped)
-    assert floor == pytest.approx(15e-9)
+    assert floor == pytest.approx(15e-9, abs=0)
     assert corner == pytest.approx(11e3, rel=1e-6)
 
 
@@ -24,8 +24,8 @@ def test_density_of_white_noise():
     # 2 mV rms at the output, beta 0.01, sampled at the chop frequency
     output = np.random.default_rng(3).normal(0.0, 2e-3, int(20 * CLOCK_HZ))
     frequency, values = spectra.density(output, 0.01)
-    assert np.median(values) == pytest.approx(2e-5 * np.sqrt(2 / CLOCK_HZ), rel=0.03)
-    assert spectra.at(frequency, values, 1e3) == pytest.approx(2e-5 * np.sqrt(2 / CLOCK_HZ), rel=0.05)
+    assert np.median(values) == pytest.approx(2e-5 * np.sqrt(2 / CLOCK_HZ), rel=0.03, abs=0)
+    assert spectra.at(frequency, values, 1e3) == pytest.approx(2e-5 * np.sqrt(2 / CLOCK_HZ), rel=0.05, abs=0)
 
 
 def test_frequency_outside_the_record_fails():
