@@ -4,7 +4,7 @@ CORNER ?= tt
 DRAWN := chopper input_stage
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model crossings characterise datasheet spectra ripple
+.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch crossings characterise datasheet spectra ripple
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -40,7 +40,7 @@ signoff: extract
 test: setup extract pytest signoff
 
 # design review runs, outside CI; results go to doc/design_review.rst
-review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model: review-%: setup
+review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch: review-%: setup
 	$(PYTHON) review/runs.py $*
 
 # corner crossings on the extracted core, outside CI

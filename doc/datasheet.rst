@@ -175,7 +175,9 @@ The held offset of the input pair, the sinks and the mirror reaches the output a
 amplitude follows the held offset, not the small residual offset, so it is given per millivolt
 of held offset and for the largest held offset of the 50 offset samples. ``make ripple`` runs
 the real-number model over 1000 chop periods with the parameters of each corner from the last
-sign-off run, and compares it with the transistor transient of one offset sample at tt.
+sign-off run, and compares it with the transistor transient of one offset sample at tt. The
+offset bench prints each sample's own ripple on transistors, and the largest at each corner is in
+the table of supply current and held offset above.
 
 .. include:: generated/ripple.rst
 
@@ -256,8 +258,8 @@ Clock
    clock runs while the supply ramps up, and the output settles within 100 us of the ramp's end.
 
 Ripple filtering
-   The output carries the chop ripple at 200 kHz, up to 54 mV peak to peak for the largest held
-   offset of the samples. An ADC whose decimation filter averages over whole chop periods (a
+   The output carries the chop ripple at 200 kHz, up to 55 mV peak to peak for the largest held
+   offset of the samples (54.6 mV on transistors, ff_hot sample 5). An ADC whose decimation filter averages over whole chop periods (a
    sinc filter with a notch at 200 kHz) removes it. Otherwise a first-order RC filter at 2 kHz
    reduces it by 40 dB. Sampling the output at a fixed phase of the clock turns the ripple into
    an offset of up to half its peak to peak, so it must be avoided.

@@ -1,4 +1,4 @@
-"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model|characterise."""
+"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model|characterise|mismatch|stretch."""
 
 import argparse
 import re
@@ -9,7 +9,12 @@ import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.records import read_figures  # noqa: E402
 CONFIG = "review/review.toml"
 CROSSINGS = "review/crossings.toml"
 FAULT = "tests/faults/divider_unit_dropped.patch"
@@ -138,6 +143,97 @@ def stress(corners):
     for corner in corners:
         figures = simulate("stress", corner, OUT / f"stress_{corner}")
         print(corner, " ".join(f"{name}={value:.3g}" for name, value in figures.items()))
+
+
+# devices that keep their mismatch, by cell and instance name; every other device gets mm_ok=0
+MISMATCH_GROUPS = {
+    "all": {cell: ("x",) for cell in ("chopper", "input_stage", "class_ab_control", "output_stage", "bias", "divider")},
+    "cascodes": {"input_stage": ("xncas", "xpcas")},
+    "chopped": {"input_stage": ("xtail", "xpa", "xpb", "xsink", "xmir")},
+    "choppers": {"chopper": ("x",)},
+    "others": {"bias": ("x",), "class_ab_control": ("x",), "output_stage": ("x",), "divider": ("x",)},
+}
+DEVICE = re.compile(r"(x\S*)\s.*\s(sg13_hv_nmos|sg13_hv_pmos|rppd)\b")
+
+
+def mismatch_copy(group):
+    folder = OUT / "mismatch" / group
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in (ROOT / "cells").glob("*.spice"):
+        kept = MISMATCH_GROUPS[group].get(cell.stem, ())
+        lines = []
+        for line in cell.read_text().splitlines():
+            device = DEVICE.match(line)
+            if device and not device[1].startswith(kept or ("\0",)):
+                code, mark, comment = re.fullmatch(r"([^;$]*)([;$]?)(.*)", line).groups()
+                line = f"{code.rstrip()} mm_ok=0" + (f" {mark}{comment}" if mark else "")
+            lines.append(line)
+        (folder / cell.name).write_text("\n".join(lines) + "\n")
+    return folder.relative_to(ROOT)
+
+
+def mismatch(corners):
+    jobs = [(group, corner) for corner in corners for group in MISMATCH_GROUPS]
+
+    def run(job):
+        group, corner = job
+        out = OUT / f"mismatch_{group}_{corner}"
+        simulate("offset", corner, out, f"cells={mismatch_copy(group)}", options=("--schematic", "--samples", "10"))
+        return [read_figures(out / "spec" / "offset" / f"{corner}_sample_{sample}" / "post.log")["vos_uv"]
+                for sample in range(1, 11)]
+
+    with ThreadPoolExecutor(2) as pool:
+        results = dict(zip(jobs, pool.map(run, jobs)))
+    for (group, corner), values in results.items():
+        print(f"{corner}  {group}  sigma_uv={np.std(values, ddof=1):.2f}  mean_uv={np.mean(values):.2f}  "
+              + " ".join(f"{value:.2f}" for value in values))
+
+
+# sizings tried against the offset stretch row, as test copies of the cells
+NCAS = ("xncas1 c1n vcn s1 vss sg13_hv_nmos w=200u l=4u ng=20", "xncas2 gn vcn s2 vss sg13_hv_nmos w=200u l=4u ng=20")
+PCAS = ("xpcas1 c1 vcp t1 vdd sg13_hv_pmos w=80u l=2u ng=8", "xpcas2 gp vcp t2 vdd sg13_hv_pmos w=80u l=2u ng=8")
+NREPLICA = "xmn4 vcn vcn fold vss sg13_hv_nmos w=50u l=4u ng=10"
+PREPLICA = "xmp5 vcp vcp mirror vdd sg13_hv_pmos w=20u l=2u ng=2"
+ATTEMPTS = {
+    "ncas_long": [(line, line.replace("l=4u", "l=8u")) for line in (*NCAS, NREPLICA)],
+    "ncas_large": [(line, line.replace("w=200u l=4u ng=20", "w=400u l=8u ng=40")) for line in NCAS]
+    + [(NREPLICA, NREPLICA.replace("w=50u l=4u ng=10", "w=100u l=8u ng=20"))],
+    "cascodes_large": [(line, line.replace("w=200u l=4u ng=20", "w=400u l=8u ng=40")) for line in NCAS]
+    + [(NREPLICA, NREPLICA.replace("w=50u l=4u ng=10", "w=100u l=8u ng=20"))]
+    + [(line, line.replace("w=80u l=2u ng=8", "w=160u l=4u ng=16")) for line in PCAS]
+    + [(PREPLICA, PREPLICA.replace("w=20u l=2u ng=2", "w=40u l=4u ng=4"))],
+}
+
+
+def attempt_copy(name):
+    folder = OUT / "stretch" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = {cell.name: cell.read_text() for cell in (ROOT / "cells").glob("*.spice")}
+    for old, new in ATTEMPTS.get(name, []):
+        cell = next((cell for cell, text in texts.items() if old in text), None)
+        if cell is None:
+            sys.exit(f"no cell has a line starting '{old}'")
+        texts[cell] = texts[cell].replace(old, new)
+    for cell, text in texts.items():
+        (folder / cell).write_text(text)
+    return folder.relative_to(ROOT)
+
+
+def stretch(corners):
+    jobs = [(name, corner) for corner in corners for name in ("nominal", *ATTEMPTS)]
+
+    def run(job):
+        name, corner = job
+        out = OUT / f"stretch_{name}_{corner}"
+        simulate("offset", corner, out, f"cells={attempt_copy(name)}", options=("--schematic", "--samples", "10"))
+        return [read_figures(out / "spec" / "offset" / f"{corner}_sample_{sample}" / "post.log")["vos_uv"]
+                for sample in range(1, 11)]
+
+    with ThreadPoolExecutor(2) as pool:
+        results = dict(zip(jobs, pool.map(run, jobs)))
+    for (name, corner), values in results.items():
+        print(f"{corner}  {name}  worst_uv={max(values, key=abs):.2f}  sigma_uv={np.std(values, ddof=1):.2f}  "
+              f"mean_uv={np.mean(values):.2f}  " + " ".join(f"{value:.2f}" for value in values))
 
 
 def fault_model(corners):
@@ -280,6 +376,7 @@ if __name__ == "__main__":
     runs = {"r1": (r1, ["tt", "ss_hot"]), "r2": (r2, CORNERS), "r6": (r6, ["tt"]), "r7": (r7, ["ss_hot"]),
             "stress": (stress, ["ff_hot"]),
             "crossings": (crossings, CROSSING_CORNERS), "fault_model": (fault_model, ["tt"]),
+            "mismatch": (mismatch, ["tt"]), "stretch": (stretch, ["ss_cold", "ff_hot"]),
             "characterise": (characterise, CHARACTERISE_CORNERS)}
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=runs)
