@@ -302,7 +302,8 @@ Exceptions
   3.58 V across them (``make review-stress``). Every device keeps the lengths at which the kit
   states its rating, 0.6 um for NMOS and 0.5 um for PMOS.
 * The stretch row offset_stretch (at most 5 uV) is missed by one of the 50 samples, -5.42 uV at
-  ss_cold, sample 2. It gates nothing.
+  ss_cold, sample 2. It gates nothing. Larger cascodes reduce the mismatch term by up to 18% on
+  the schematics, but would need the input stage redrawn (Design review, S1).
 * The supply current is bounded at tt only. It reaches 268.8 uA at ff_hot and 268.6 uA at the
   crossing of slow transistors with fast passives at 125 C, so a supply budget for the hot end
   must allow about 270 uA.

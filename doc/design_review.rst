@@ -4,8 +4,9 @@ Design review
 The faults R1 to R7 were found in the plan before any design work, with a failing case worked
 by hand against the specification, the kit's model files and the sign-off command. Each has a
 fix that the plan carries and a test or run that covers it. The rows L1 and L2 cover the drawn
-core, and M1 the real-number model. The runs are ``make review-r1``, ``make review-r2``, ``make
-review-r6``, ``make review-r7``, ``make review-stress`` and ``make review-fault_model``
+core, M1 the real-number model, and S1 the stretch row. The runs are ``make review-r1``, ``make review-r2``, ``make
+review-r6``, ``make review-r7``, ``make review-stress``, ``make review-fault_model``, ``make
+review-mismatch`` and ``make review-stretch``
 (``review/runs.py`` on ``review/review.toml``, schematics), ``make crossings`` (on the extracted
 core), ``make ripple`` (the model), the pytest suite, ``signoff run signoff/firmchop.toml`` and
 ``signoff run signoff/core.toml``, all on 2026-12-23. The review runs of R1, R2, R5 and R7 probe
@@ -110,6 +111,26 @@ devices by their schematic names, so they run on the schematics.
      - Met. The fault fails row function at every corner and ``signoff`` counts it as caught.
        At tt on the schematics the model's gain moves from 99.992 to 90.994 and the transistors'
        from 100.07 to 91.065, so model_agreement holds at -0.078% and -0.079%.
+   * - S1
+     - The stretch row offset_stretch (at most 5 uV) is missed on the extracted core by one sample
+       of 50, -5.42 uV at ss_cold, sample 2. The offset there is a corner term (-0.84 uV at
+       ss_cold to 1.75 uV at ff_hot, the same in every sample) plus a mismatch term of 2.2 uV
+       sigma.
+     - low (gates nothing)
+     - None made. The mismatch term comes mostly from the cascodes, and a larger cascode would
+       need the input stage redrawn.
+     - ``make review-mismatch``: ten samples at tt on the schematics with mismatch kept on one
+       group of devices at a time (mm_ok=0 on the rest). ``make review-stretch``: three cascode
+       sizings in test copies of the cells, ten samples each at ss_cold and ff_hot.
+     - Open, in signoff/pending. Mismatch sigma at tt: all devices 1.98 uV, cascodes 1.38,
+       choppers 0.86, pair, tail, sinks and mirror 0.70, the other blocks 0.07. With mismatch on
+       the other blocks alone the mean is 0.87 uV, so the corner term is not a mismatch term. On the schematics the present sizing gives at worst
+       4.51 uV (ss_cold) and 4.52 uV (ff_hot). NMOS cascodes 8 um long: 3.89 and 4.35 uV. NMOS
+       cascodes of four times the area: -4.60 and 4.10 uV. NMOS and PMOS cascodes of four
+       times the area: -4.06 and 4.21 uV, sigma down from 2.17 to 1.94 uV and from 1.89 to
+       1.55 uV. Those cascode rows would be two to four times as long as the present ones, so
+       none was drawn. The specification names a nested outer chopper as the step that follows,
+       and it was not tried.
    * - L1
      - A linear gradient of threshold or current factor across the core unbalances the matched
        pairs that chopping does not cover (sinks, cascodes and mirror) and the input pair's

@@ -124,7 +124,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/:
 | `make extract` | extracts the drawn cells with `signoff extract` and merges their fingers into build/merged/ |
 | `make layout-pictures` | writes doc/chopper.png and doc/input_stage.png |
 | `make bench BENCH=offset CORNER=ss_hot` | one bench at one corner |
-| `make review-r1` (r2, r6, r7, stress, fault_model) | a design review run on the schematics |
+| `make review-r1` (r2, r6, r7, stress, fault_model, mismatch, stretch) | a design review run on the schematics |
 | `make crossings` | the corner crossings on the extracted core, outside CI |
 | `make characterise` | the datasheet figures (input currents, common-mode range, CMRR, PSRR) on the extracted core, outside CI, into doc/generated/characterisation.rst |
 | `make datasheet` | the datasheet's tables and curves from the last sign-off run |
@@ -147,4 +147,6 @@ are the pytest suite and `signoff run` on every configuration in signoff/:
 ## Open items
 
 signoff/pending lists what is not met, one row each with its reason, and CI prints it. The stretch
-row offset_stretch is missed by one sample of fifty and gates nothing.
+row offset_stretch is missed by one sample of fifty and gates nothing. Three cascode sizings on the
+schematics reduced the offset's mismatch term by up to 18%, and each would need the input stage
+redrawn (doc/design_review.rst, S1).
