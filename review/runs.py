@@ -172,21 +172,26 @@ def mismatch_copy(group):
     return folder.relative_to(ROOT)
 
 
-def mismatch(corners):
-    jobs = [(group, corner) for corner in corners for group in MISMATCH_GROUPS]
+def sample_offsets(cases, corners, copy, prefix):
+    """Offsets of ten mismatch samples for each case's test copy of the cells, at each corner."""
+    jobs = [(case, corner) for corner in corners for case in cases]
 
     def run(job):
-        group, corner = job
-        out = OUT / f"mismatch_{group}_{corner}"
-        simulate("offset", corner, out, f"cells={mismatch_copy(group)}", options=("--schematic", "--samples", "10"))
+        case, corner = job
+        out = OUT / f"{prefix}_{case}_{corner}"
+        simulate("offset", corner, out, f"cells={copy(case)}", options=("--schematic", "--samples", "10"))
         return [read_figures(out / "spec" / "offset" / f"{corner}_sample_{sample}" / "post.log")["vos_uv"]
                 for sample in range(1, 11)]
 
     with ThreadPoolExecutor(2) as pool:
         results = dict(zip(jobs, pool.map(run, jobs)))
-    for (group, corner), values in results.items():
-        print(f"{corner}  {group}  sigma_uv={np.std(values, ddof=1):.2f}  mean_uv={np.mean(values):.2f}  "
-              + " ".join(f"{value:.2f}" for value in values))
+    for (case, corner), values in results.items():
+        print(f"{corner}  {case}  worst_uv={max(values, key=abs):.2f}  sigma_uv={np.std(values, ddof=1):.2f}  "
+              f"mean_uv={np.mean(values):.2f}  " + " ".join(f"{value:.2f}" for value in values))
+
+
+def mismatch(corners):
+    sample_offsets(MISMATCH_GROUPS, corners, mismatch_copy, "mismatch")
 
 
 # sizings tried against the offset stretch row, as test copies of the cells
@@ -220,20 +225,7 @@ def attempt_copy(name):
 
 
 def stretch(corners):
-    jobs = [(name, corner) for corner in corners for name in ("nominal", *ATTEMPTS)]
-
-    def run(job):
-        name, corner = job
-        out = OUT / f"stretch_{name}_{corner}"
-        simulate("offset", corner, out, f"cells={attempt_copy(name)}", options=("--schematic", "--samples", "10"))
-        return [read_figures(out / "spec" / "offset" / f"{corner}_sample_{sample}" / "post.log")["vos_uv"]
-                for sample in range(1, 11)]
-
-    with ThreadPoolExecutor(2) as pool:
-        results = dict(zip(jobs, pool.map(run, jobs)))
-    for (name, corner), values in results.items():
-        print(f"{corner}  {name}  worst_uv={max(values, key=abs):.2f}  sigma_uv={np.std(values, ddof=1):.2f}  "
-              f"mean_uv={np.mean(values):.2f}  " + " ".join(f"{value:.2f}" for value in values))
+    sample_offsets(("nominal", *ATTEMPTS), corners, attempt_copy, "stretch")
 
 
 def fault_model(corners):
