@@ -89,8 +89,9 @@ devices by their schematic names, so they run on the schematics.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
      - Met. 1.04 CPU s per chop period at 1e-4 and 1.66 at 1e-5 (schematics); offset 0.933 uV
-       against 0.932 uV. With the drawn core extracted and its fingers merged, the whole of
-       ``.ci/run`` in a fresh clone took 10 min 6 s of wall time and 69 CPU min on 8 cores. The
+       against 0.932 uV. With the drawn core extracted and its fingers merged, the model bench
+       and both circuit faults, the whole of ``.ci/run`` in a fresh clone took 11 min 47 s of wall
+       time and 76 CPU min on 8 cores. The
        extraction with one device a finger took 3.6 times the CPU time of the schematic on the
        main bench, which would have put CI past 30 minutes (doc/design_notes.rst).
    * - R7
