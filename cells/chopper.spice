@@ -19,7 +19,7 @@ xplatch1 drive1 drive2 vdd vdd sg13_hv_pmos w=1.5u l=0.5u  $ half the pre-driver
 xnlatch2 drive2 drive1 vss vss sg13_hv_nmos w=0.5u l=0.6u  $ half the pre-driver
 xplatch2 drive2 drive1 vdd vdd sg13_hv_pmos w=1.5u l=0.5u  $ half the pre-driver
 
-xnout1 phase1 drive1 vss vss sg13_hv_nmos w=4u l=0.6u  $ 0.3 pf, 0.4 ns edges
+xnout1 phase1 drive1 vss vss sg13_hv_nmos w=4u l=0.6u  $ fast edges into eight switch gates and their buses
 xpout1 phase1 drive1 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2  $ equal rise and fall
 xnout2 phase2 drive2 vss vss sg13_hv_nmos w=4u l=0.6u  $ same as phase1
 xpout2 phase2 drive2 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2  $ same as phase1
@@ -27,18 +27,23 @@ xpout2 phase2 drive2 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2  $ same as phase1
 * The phases cross at mid-supply with no gap, which makes the fold and load switches
 * make-before-break. They conduct through one device type, whose thresholds sit on the
 * near side of the crossing, and their dc current must never meet an open switch.
-* The input switches at mid-supply break for about 0.3 ns, which their gate load tolerates.
+* The input switches at mid-supply break for a moment at each crossing, which their gate load
+* tolerates.
 
 * straight, ck high
-xnsa a phase1 ya vss sg13_hv_nmos w=32u l=0.6u ng=4  $ 300 ohm at mid-supply, ss_hot
-xpsa a phase2 ya vdd sg13_hv_pmos w=32u l=0.5u ng=4  $ equal to nmos, feedthrough cancels
-xnsb b phase1 yb vss sg13_hv_nmos w=32u l=0.6u ng=4
-xpsb b phase2 yb vdd sg13_hv_pmos w=32u l=0.5u ng=4
+* At every edge the fold and load switches move their channel charge onto the low-impedance
+* cascode sources, where its mismatch is not chopped, and the input switches' charge sets most
+* of the offset's spread over corners, so the switches are the smallest whose resistance the
+* input noise and the fold drop allow.
+xnsa a phase1 ya vss sg13_hv_nmos w=8u l=0.6u ng=2  $ 1.15 kohm with the pmos at mid-supply, ss_hot
+xpsa a phase2 ya vdd sg13_hv_pmos w=8u l=0.5u ng=2  $ equal to nmos, feedthrough cancels
+xnsb b phase1 yb vss sg13_hv_nmos w=8u l=0.6u ng=2
+xpsb b phase2 yb vdd sg13_hv_pmos w=8u l=0.5u ng=2
 
 * crossed, ck low
-xnca a phase2 yb vss sg13_hv_nmos w=32u l=0.6u ng=4
-xpca a phase1 yb vdd sg13_hv_pmos w=32u l=0.5u ng=4
-xncb b phase2 ya vss sg13_hv_nmos w=32u l=0.6u ng=4
-xpcb b phase1 ya vdd sg13_hv_pmos w=32u l=0.5u ng=4
+xnca a phase2 yb vss sg13_hv_nmos w=8u l=0.6u ng=2
+xpca a phase1 yb vdd sg13_hv_pmos w=8u l=0.5u ng=2
+xncb b phase2 ya vss sg13_hv_nmos w=8u l=0.6u ng=2
+xpcb b phase1 ya vdd sg13_hv_pmos w=8u l=0.5u ng=2
 
 .ends chopper

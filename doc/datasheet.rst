@@ -259,9 +259,9 @@ Clock
 
 Ripple filtering
    The output carries the chop ripple at 200 kHz, up to 55 mV peak to peak for the largest held
-   offset of the samples (54.6 mV on transistors, ff_hot sample 5). An ADC whose decimation filter averages over whole chop periods (a
-   sinc filter with a notch at 200 kHz) removes it. Otherwise a first-order RC filter at 2 kHz
-   reduces it by 40 dB. Sampling the output at a fixed phase of the clock turns the ripple into
+   offset of the samples (54.5 mV on transistors, ff_hot sample 5). An ADC whose decimation
+   filter averages over whole chop periods (a sinc filter with a notch at 200 kHz) removes it.
+   Otherwise a first-order RC filter at 2 kHz reduces it by 40 dB. Sampling the output at a fixed phase of the clock turns the ripple into
    an offset of up to half its peak to peak, so it must be avoided.
 
 Layout
@@ -280,8 +280,8 @@ corner.
      - Size
      - Area
    * - chopper
-     - 24.6 x 43.5 um
-     - 1069 um2
+     - 24.6 x 39.5 um
+     - 970 um2
    * - input_stage
      - 214.2 x 85.1 um
      - 18228 um2
@@ -298,17 +298,14 @@ Exceptions
 ----------
 
 * The specification's 3.6 V exceeds the kit's 3.3 V gate rating of sg13_hv. At ff_hot the clock
-  drivers see 3.63 V, the load switches 3.61 V and the output devices 3.39 V of gate drive and
-  3.58 V across them (``make review-stress``). Every device keeps the lengths at which the kit
+  drivers see 3.66 V, the load switches 3.62 V and the output devices 3.39 V of gate drive and
+  3.57 V across them (``make review-stress``). Every device keeps the lengths at which the kit
   states its rating, 0.6 um for NMOS and 0.5 um for PMOS.
-* The stretch row offset_stretch (at most 5 uV) is missed by one of the 50 samples, -5.42 uV at
-  ss_cold, sample 2. It gates nothing. Larger cascodes reduce the mismatch term by up to 18% on
-  the schematics, but would need the input stage redrawn (Design review, S1).
-* The supply current is bounded at tt only. It reaches 268.8 uA at ff_hot and 268.6 uA at the
+* The supply current is bounded at tt only. It reaches 268.2 uA at ff_hot and 268.2 uA at the
   crossing of slow transistors with fast passives at 125 C, so a supply budget for the hot end
   must allow about 270 uA.
-* Above 2 MHz the loop gain of the loop bench rises again, to -9 dB at 100 MHz, because the
+* Above 2 MHz the loop gain of the loop bench rises again, to -12 dB at 100 MHz, because the
   amplifier's input capacitance loads the injection point at fb. With the loop broken behind an
   ideal buffer at fb (``signoff sim review/review.toml loop_buffered --corner tt --schematic``)
-  the loop gain falls steadily to -136 dB at 1 GHz with the same 89.3 degree margin at 20 kHz, so
+  the loop gain falls steadily to -150 dB at 1 GHz with the same 89.3 degree margin at 20 kHz, so
   there is no second crossover.

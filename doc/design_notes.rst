@@ -151,7 +151,7 @@ The model bench first fitted en^2 (1 + fc/f) to the input noise density of ``.no
 to 10 kHz. The fit gave a negative white level at tt, because the kit's flicker noise falls as
 f^-1.14 and not as 1/f, so the low-frequency points pull the fit's 1/f term above the data near
 the corner. The white level is now the density at 200 kHz, and a power law is fitted to the
-excess over it from 1 Hz to 1 kHz, which gives the exponent and the corner (1.144 and 11.6 kHz at
+excess over it from 1 Hz to 1 kHz, which gives the exponent and the corner (1.144 and 11.0 kHz at
 tt). The model's noise source makes that power law, and its unchopped spectrum follows the
 transistors' ``.noise`` within the scatter of the record (doc/spectra.png).
 
@@ -167,3 +167,34 @@ the same record to the last digit for the same seed. Icarus runs the model bench
 it ran about 5000 steps a second, so a 16 s spectrum record of 64 million steps would take more
 than three hours, and ``make spectra`` builds the model with Verilator, which ran both records in
 85 s.
+
+Chopper switches against the offset stretch row
+-----------------------------------------------
+
+With switches of 32 um (four fingers of 8 um, 300 Ohm at ss_hot) the stretch row offset_stretch
+was missed on the extracted core by one sample of fifty, -5.42 uV at ss_cold, with a mismatch
+sigma of about 2.2 uV and corner means from -0.84 uV (ss_cold) to +1.75 uV (ff_hot). Mismatch kept
+on one group of devices at a time (``make review-mismatch``, tt, schematics, ten samples) gave
+1.38 uV sigma for the cascodes, 0.86 uV for the three choppers and 0.70 uV for the pair, tail,
+sinks and mirror. Three cascode sizings of up to four times the area cut the sigma by at most
+18% on the schematics (design review, S1).
+
+Two further ten-sample runs at tt split the chopper share, each with mismatch kept only on the
+input chopper or only on the fold and load choppers, through a scratch copy of the cells in
+which the input chopper was a renamed copy of the cell (not a make target): 0.22 uV sigma for the
+input chopper and 0.66 uV for the fold and load choppers. At every edge each fold and load
+switch puts its channel charge onto a cascode source, a low-impedance node whose current goes
+straight up the cascode, so the switches' threshold mismatch becomes a charge mismatch that no
+chopper turns back. The nominal offset without mismatch, on the schematics, showed where the
+corner means came from: with the input chopper alone cut to 8 um it fell from 1.93 to 1.28 uV at
+ff_hot and moved from -0.03 to -0.23 uV at ss_cold.
+
+The switches of all three choppers are now 8 um (two fingers of 4 um, 1.15 kOhm with the PMOS at
+mid-supply and ss_hot). The fold and load switches carry 12 uA, so their drop is 14 mV, and their
+noise voltage drives a current only through the folding node's conductance, about 1/280 of
+gm1. The input switches add their thermal noise, and the noise estimate at ss_hot rose
+from 19.46 to 20.42 nV/rtHz on the schematics (limit 22). On the schematics, ten samples at each
+of the five corners gave corner means of 0.13 to 0.58 uV and a sigma of 1.77 to 2.03 uV. On the
+extracted core (``signoff sim signoff/firmchop.toml offset --samples 10`` at each corner) the
+sigma fell to 1.29 to 1.44 uV and the worst of the fifty samples is -4.02 uV (ss_cold, sample
+2), which meets the stretch row.

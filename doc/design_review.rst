@@ -30,9 +30,10 @@ devices by their schematic names, so they run on the schematics.
        node raised to 0.41 V at tt.
      - ``make review-r1``: 1 mV in series with one NMOS, then one PMOS cascode gate, in a test
        copy of the input stage, on the offset bench at tt and ss_hot.
-     - Met, after three changes (doc/design_notes.rst). NMOS cascode: 3.98 uV at tt and 3.97 uV
-       at ss_hot against 4 uV (7.6 uV with 4 um sinks). PMOS cascode: 1.2 uV at both. With
-       the NMOS cascodes' 0.25 mV of threshold sigma the term is about 1 uV a sigma.
+     - Met, after three changes (doc/design_notes.rst). NMOS cascode: 3.28 uV at tt and 3.39 uV
+       at ss_hot against 4 uV (3.98 and 3.97 uV with the earlier 32 um chopper switches, 7.6 uV
+       with 4 um sinks). PMOS cascode: 0.98 and 1.01 uV. With the NMOS cascodes' 0.25 mV of
+       threshold sigma the term is under 1 uV a sigma.
    * - R2
      - A constant-gm bias raises every overdrive 1.4 to 1.8 times at the hot corners, so sinks
        and mirror at 0.2 V of overdrive enter triode at ff_hot.
@@ -41,10 +42,10 @@ devices by their schematic names, so they run on the schematics.
        stacks, folding and mirror nodes at vdsat plus about 0.15 V.
      - ``make review-r2``: operating point at the five corners and ff, 3.0 V, 125 C, and A1
        from the loop held in each phase.
-     - Met. Smallest vds minus vdsat: mirror 0.102 V (ss_cold), PMOS cascode 0.125 V (ff_hot),
-       NMOS cascode 0.170 V and sink 0.207 V (ff, 3.0 V, 125 C), tail 0.530 V (ss_cold). A1
-       from 94.7 dB (ff, 3.0 V, 125 C) to 104.2 dB (ff_cold), equal in both phases. gp within
-       27 mV of c1 (ss_hot). Gain error at most -0.024% (ff_hot).
+     - Met. Smallest vds minus vdsat: mirror 0.096 V (ss_cold), PMOS cascode 0.125 V (ff_hot),
+       NMOS cascode 0.170 V and sink 0.202 V (ff, 3.0 V, 125 C), tail 0.530 V (ss_cold). A1
+       from 94.3 dB (ff, 3.0 V, 125 C) to 104.1 dB (ff_cold), equal in both phases. gp within
+       27 mV of c1 (ss_hot). Gain error at most -0.020% (ff_hot).
    * - R3
      - A dead amplifier sits at mid-supply, so the offset bench prints 0 uV and a start-up bench
        that settles against the final value prints 0 us.
@@ -66,8 +67,8 @@ devices by their schematic names, so they run on the schematics.
      - ``make ripple``: the model's ripple for the largest held offset among the tt samples
        against that sample's transient, over the same 30 chop periods.
      - Met. The offset bench now prints each sample's ripple. For tt sample 5 (held offset
-       -1285 uV) the transistors give 39.42 mV peak to peak and 16.38 mV at 200 kHz, the model
-       39.12 mV and 16.62 mV, -0.8% and +1.5%. Per millivolt of held offset the model gives
+       -1285 uV) the transistors give 39.41 mV peak to peak and 16.38 mV at 200 kHz, the model
+       39.11 mV and 16.62 mV, -0.8% and +1.5%. Per millivolt of held offset the model gives
        24.0 (ss_hot) to 38.9 mV (ff_cold) peak to peak, and 54.3 mV for the largest held offset
        of the 50 samples (-1461 uV, ff_hot sample 5).
    * - R5
@@ -78,9 +79,9 @@ devices by their schematic names, so they run on the schematics.
        3.6 V is a recorded exception.
      - ``tests/test_netlist_rules.py`` reads every cell and fails on a shorter device or an
        m on a device; ``make review-stress`` prints the largest voltages at ff_hot.
-     - Met for the lengths. Exception recorded: at ff_hot the drivers see 3.63 V, the fold
-       switches 3.27 V, the load switches 3.61 V, the output devices 3.39 V of gate drive and
-       3.58 V across them.
+     - Met for the lengths. Exception recorded: at ff_hot the drivers see 3.66 V, the fold
+       switches 3.26 V, the load switches 3.62 V, the output devices 3.39 V of gate drive and
+       3.57 V across them.
    * - R6
      - A 1 ms ramp with the clock running costs 300 CPU s a corner, TSTEP of 1 ns caps the step,
        and reltol 1e-3 allows 16.5 uV at the input.
@@ -88,20 +89,22 @@ devices by their schematic names, so they run on the schematics.
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met. 1.04 CPU s per chop period at 1e-4 and 1.66 at 1e-5 (schematics); offset 0.933 uV
-       against 0.932 uV. With the drawn core extracted and its fingers merged, the model bench
-       and both circuit faults, the whole of ``.ci/run`` in a fresh clone took 11 min 47 s of wall
-       time and 76 CPU min on 8 cores. The
-       extraction with one device a finger took 3.6 times the CPU time of the schematic on the
-       main bench, which would have put CI past 30 minutes (doc/design_notes.rst).
+     - Met. 1.06 CPU s per chop period at 1e-4 and 1.55 at 1e-5 (schematics); offset 0.284 uV
+       against 0.294 uV. With the drawn core extracted and its fingers merged, the model bench
+       and both circuit faults, the whole of ``.ci/run`` in a fresh clone took 11 min 39 s of wall
+       time and 75 CPU min on 8 cores (at commit 1fef02b, with the earlier 32 um chopper
+       switches). The extraction with one device a finger took 3.6 times the CPU time of the
+       schematic on the main bench, which would have put CI past 30 minutes
+       (doc/design_notes.rst).
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.
      - medium
      - gm1 of about 345 uS at tt, at least 300 uS at ss_hot; sinks of 3465 um2.
      - The noise row at every corner; ``make review-r7`` prints each group's share at ss_hot.
-     - Met. 19.5 nV/rtHz at ss_hot (limit 22), gm1 304 uS there. Sinks 12.2, input pair 12.1,
-       mirror 6.8, divider 4.9, input chopper 3.6 nV/rtHz, the rest under 1.
+     - Met. 20.4 nV/rtHz at ss_hot on the schematics and 20.5 nV/rtHz on the extracted core
+       (limit 22), gm1 304 uS there. Sinks 12.2, input pair 12.1, input chopper 7.2 (8 um
+       switches, 3.6 with the earlier 32 um), mirror 6.8, divider 4.9 nV/rtHz, the rest under 1.
    * - M1
      - One unit dropped from the divider's series string, with its neighbour rewired to fb, gives
        a gain of 91. The model would hide it if its gain were a typed-in 100.
@@ -110,28 +113,30 @@ devices by their schematic names, so they run on the schematics.
      - The planted fault ``tests/faults/divider_unit_dropped.patch`` on ``signoff run
        signoff/firmchop.toml``, and ``make review-fault_model`` for the model's figures.
      - Met. The fault fails row function at every corner and ``signoff`` counts it as caught.
-       At tt on the schematics the model's gain moves from 99.992 to 90.994 and the transistors'
-       from 100.07 to 91.065, so model_agreement holds at -0.078% and -0.079%.
+       At tt on the schematics the model's gain moves from 99.992 to 90.993 and the transistors'
+       from 100.01 to 91.014, so model_agreement holds at -0.022% and -0.023%.
    * - S1
-     - The stretch row offset_stretch (at most 5 uV) is missed on the extracted core by one sample
-       of 50, -5.42 uV at ss_cold, sample 2. The offset there is a corner term (-0.84 uV at
-       ss_cold to 1.75 uV at ff_hot, the same in every sample) plus a mismatch term of 2.2 uV
-       sigma.
+     - The stretch row offset_stretch (at most 5 uV) was missed on the extracted core by one
+       sample of 50, -5.42 uV at ss_cold, sample 2, with switches of 32 um in every chopper. The
+       offset there was a corner term (-0.84 uV at ss_cold to 1.75 uV at ff_hot, the same in
+       every sample) plus a mismatch term of 2.2 uV sigma.
      - low (gates nothing)
-     - None made. The mismatch term comes mostly from the cascodes, and a larger cascode would
-       need the input stage redrawn.
+     - Switches of 8 um in all three choppers (doc/design_notes.rst). The fold and load switches
+       put their channel charge onto the cascode sources, where its mismatch is not chopped, and
+       the input switches' charge set most of the corner term at ff_hot.
      - ``make review-mismatch``: ten samples at tt on the schematics with mismatch kept on one
        group of devices at a time (mm_ok=0 on the rest). ``make review-stretch``: three cascode
-       sizings in test copies of the cells, ten samples each at ss_cold and ff_hot.
-     - Open, in signoff/pending. Mismatch sigma at tt: all devices 1.98 uV, cascodes 1.38,
-       choppers 0.86, pair, tail, sinks and mirror 0.70, the other blocks 0.07. With mismatch on
-       the other blocks alone the mean is 0.87 uV, so the corner term is not a mismatch term. On the schematics the present sizing gives at worst
-       4.51 uV (ss_cold) and 4.52 uV (ff_hot). NMOS cascodes 8 um long: 3.89 and 4.35 uV. NMOS
-       cascodes of four times the area: -4.60 and 4.10 uV. NMOS and PMOS cascodes of four
-       times the area: -4.06 and 4.21 uV, sigma down from 2.17 to 1.94 uV and from 1.89 to
-       1.55 uV. Those cascode rows would be two to four times as long as the present ones, so
-       none was drawn. The specification names a nested outer chopper as the step that follows,
-       and it was not tried.
+       sizings in test copies of the cells, ten samples each at ss_cold and ff_hot. The row
+       offset_stretch in ``signoff run signoff/firmchop.toml``.
+     - Met. With 32 um switches, at tt on the schematics: mismatch sigma 1.98 uV with all
+       devices, cascodes 1.38, choppers 0.86, pair, tail, sinks and mirror 0.70, the other blocks
+       0.07; the three cascode sizings (NMOS cascodes 8 um long, NMOS cascodes of four times the
+       area, NMOS and PMOS cascodes of four times the area) cut the sigma by at most 18% and
+       would each have needed the input stage redrawn, so none was drawn. Two scratch runs split
+       the choppers' share into 0.22 uV for the input chopper and 0.66 uV for the fold and load
+       choppers. With 8 um switches the extracted core gives a sigma of 1.29 to 1.44 uV and
+       corner means of -0.85 uV (ss_cold) to +0.17 uV (ff_hot), and the worst of the 50 samples
+       is -4.02 uV (ss_cold, sample 2).
    * - L1
      - A linear gradient of threshold or current factor across the core unbalances the matched
        pairs that chopping does not cover (sinks, cascodes and mirror) and the input pair's
@@ -188,56 +193,56 @@ swing at 3.0 V. No crossing stopped a block or missed a row, so none needed a ch
      - Chopper, A1 (V/V, dB)
    * - ff_hot_3v0
      - ff, bcs, 3.0 V, 125 C
-     - 100.1
-     - 261.2
+     - 100.0
+     - 260.8
      - 89.26
-     - 32.6, 38.1
-     - 17.6
+     - 32.7, 38.2
+     - 18.4
      - 34
-     - -2.8 and 3.3
-     - 1.000, 95.9
+     - -2.4 and 1.7
+     - 1.000, 95.6
    * - ss_bcs_cold
      - ss, bcs, 3.0 V, -40 C
      - 100.0
-     - 162.7
+     - 162.3
      - 89.23
      - 24.8, 22.0
-     - 12.9
+     - 13.4
      - 34
-     - -4.6 and 2.2
-     - 1.000, 101.6
+     - -3.7 and 1.4
+     - 1.000, 101.5
    * - ss_bcs_hot
      - ss, bcs, 3.0 V, 125 C
-     - 100.1
-     - 268.6
+     - 100.0
+     - 268.2
      - 89.25
-     - 37.9, 45.3
-     - 18.0
+     - 38.0, 45.4
+     - 19.0
      - 34
-     - -3.3 and 2.9
-     - 1.000, 98.1
+     - -2.5 and 1.7
+     - 1.000, 97.7
    * - ff_wcs_cold
      - ff, wcs, 3.6 V, -40 C
-     - 100.1
-     - 130.6
-     - 89.38
+     - 100.0
+     - 130.1
+     - 89.39
      - 20.7, 17.6
-     - 13.5
+     - 13.7
      - 44
-     - -4.0 and 3.3
-     - 1.000, 114.7
+     - -3.9 and 1.2
+     - 1.000, 114.5
    * - ff_wcs_hot
      - ff, wcs, 3.6 V, 125 C
-     - 100.1
-     - 210.6
+     - 100.0
+     - 210.1
      - 89.40
      - 31.9, 37.2
-     - 18.9
-     - 44
-     - -3.1 and 3.4
-     - 1.000, 101.6
+     - 19.4
+     - 49
+     - -2.8 and 1.2
+     - 1.000, 101.3
 
-The supply current reaches 268.6 uA at ss_bcs_hot and 261.2 uA at ff_hot_3v0, above the 250 uA
+The supply current reaches 268.2 uA at ss_bcs_hot and 260.8 uA at ff_hot_3v0, above the 250 uA
 that the specification sets at the typical corner only. The constant-gm bias raises its current
 when the rppd units are at bcs and the transistors are hot, so a user who budgets the supply at
 the hot end must allow about 270 uA.
@@ -247,10 +252,10 @@ Loop gain above the crossover
 -----------------------------
 
 The loop bench injects its test voltage between the divider tap fb and the amplifier's inverting
-input. Above 2 MHz its loop gain rises again, to -9 dB at 100 MHz on the extracted core, because
+input. Above 2 MHz its loop gain rises again, to -12 dB at 100 MHz on the extracted core, because
 the amplifier's input capacitance loads the injection point against the divider's source
 impedance. ``signoff sim review/review.toml loop_buffered --corner tt --schematic`` breaks the loop
 behind an ideal buffer at fb (``review/loop_buffered.sp``) and sweeps to 1 GHz. Its loop gain falls
-steadily, -59.6 dB at 10 MHz and -135.9 dB at 1 GHz, with the same 89.3 degree margin at the
+steadily, -59.5 dB at 10 MHz and -150.0 dB at 1 GHz, with the same 89.3 degree margin at the
 20 kHz crossover, so there is no second crossover. The sign-off bench keeps its injection, whose
 margin agrees.

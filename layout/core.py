@@ -99,12 +99,13 @@ CHOP_DRIVER = (  # inverter: origin, side, NMOS w, PMOS w, PMOS fingers, input, 
 )
 # heights: driver ntap, driver PMOS tops, driver NMOS bottoms, ptap, switch NMOS, switch PMOS, ntap
 CHOP_Y = {"ntap_driver": 0.7, "driver_p": 8.5, "driver_n": 12.7, "ptap": 17.3, "switch_n": 19.0,
-          "switch_p": 30.0, "ntap_switch": 38.7}
+          "switch_p": 26.0, "ntap_switch": 34.7}
 CHOP_DRIVER_ROWS = {"phase1": 3.3, "ck_buf": 3.3, "phase2": 2.7, "ck": 2.7, "drive1": 2.1, "drive2": 1.5,
                     "ck_inv": 0.9}  # M2 tracks of the driver channel, above the PMOS tops
-CHOP_BUS = {"phase1": 28.15, "phase2": 29.05}  # gate channel buses, M2
-CHOP_TOP = {"ya": 40.6, "yb": 40.6, "a": (41.6, 42.6), "b": (42.6, 41.6)}  # (left half, right half)
+CHOP_BUS = {"phase1": 24.15, "phase2": 25.05}  # gate channel buses, M2
+CHOP_TOP = {"ya": 36.6, "yb": 36.6, "a": (37.6, 38.6), "b": (38.6, 37.6)}  # (left half, right half)
 CHOP_HALF = 11.2  # half width of the wells
+CHOP_FINGERS, CHOP_FINGER_W = 2, 4.0  # each switch device: two fingers of 4 um, as in the cell's netlist
 CHOP_STRAP = (11.4, 12.0)  # vdd straps on M2 at both edges
 
 
@@ -148,16 +149,20 @@ def chopper_switch(drawing, xc, side, net_in, net_out, gate_n, gate_p):
     """One transmission gate: NMOS below, PMOS above, gates towards the channel between them."""
     column = Mirrored(drawing, xc, side)
     yn, yp = CHOP_Y["switch_n"], CHOP_Y["switch_p"]
-    column.pcell("nmosHV", -2.11, yn, w="32u", l="0.6u", ng="4")
-    column.pcell("pmosHV", -1.91, yp, w="32u", l="0.5u", ng="4")
-    # Strips 0, 2, 4 are the input, 1 and 3 the output; M2 tracks over each device join them
-    # and M3 verticals, input at u = -1.2 and output at u = 1.2, take them up.
-    for y0, pitch, half in ((yn, 0.98, 2.11), (yp, 0.88, 1.91)):
-        for dy, kind in ((1.0, 0), (3.0, 1), (5.0, 0), (7.0, 1)):
+    fingers, height = CHOP_FINGERS, CHOP_FINGER_W
+    width = f"{fingers * height:g}u"
+    column.pcell("nmosHV", -(fingers / 2 * 0.98 + 0.15), yn, w=width, l="0.6u", ng=str(fingers))
+    column.pcell("pmosHV", -(fingers / 2 * 0.88 + 0.15), yp, w=width, l="0.5u", ng=str(fingers))
+    # Even strips are the input, odd strips the output; an M2 track over each device a quarter of
+    # the finger up joins the inputs and one three quarters up the outputs, and M3 verticals, input
+    # at u = -1.2 and output at u = 1.2, take them up.
+    for y0, pitch in ((yn, 0.98), (yp, 0.88)):
+        half = max(fingers / 2 * pitch + 0.15, 1.35)
+        for dy, kind in ((1.0, 0), (3.0, 1)):
             y = y0 + dy
             column.rect("Metal2", -half, y - 0.25, half, y + 0.25)
-            for k in range(kind, 5, 2):
-                via1(drawing, column.x((k - 2) * pitch), y, m2=None)
+            for k in range(kind, fingers + 1, 2):
+                via1(drawing, column.x((k - fingers / 2) * pitch), y, m2=None)
             via2(drawing, column.x(1.2 if kind else -1.2), y)
     top_in = CHOP_TOP[net_in][0 if side < 0 else 1]
     column.rect("Metal3", -1.6, yn + 0.75, -0.8, top_in + 0.25)
@@ -165,17 +170,19 @@ def chopper_switch(drawing, xc, side, net_in, net_out, gate_n, gate_p):
     via2(drawing, column.x(-1.2), top_in)
     via2(drawing, column.x(1.2), CHOP_TOP[net_out])
     # NMOS gates: poly bar over the finger tops, contacts, Metal1 bar, stub up to its bus at u = -0.5
-    column.rect("GatPoly", -1.77, yn + 8.18, 1.77, yn + 8.62)
-    for j in range(4):
-        centred_box(drawing, "Cont", column.x(-1.47 + 0.98 * j), yn + 8.40, 0.16, 0.16)
-    column.rect("Metal1", -1.60, yn + 8.27, 1.60, yn + 8.53)
-    column.rect("Metal1", -0.645, yn + 8.27, -0.355, CHOP_BUS[gate_n] + 0.145)
+    reach = (fingers - 1) / 2 * 0.98
+    column.rect("GatPoly", -reach - 0.30, yn + height + 0.18, reach + 0.30, yn + height + 0.62)
+    for j in range(fingers):
+        centred_box(drawing, "Cont", column.x(-reach + 0.98 * j), yn + height + 0.40, 0.16, 0.16)
+    column.rect("Metal1", -reach - 0.13, yn + height + 0.27, reach + 0.13, yn + height + 0.53)
+    column.rect("Metal1", -0.645, yn + height + 0.27, -0.355, CHOP_BUS[gate_n] + 0.145)
     via1(drawing, column.x(-0.5), CHOP_BUS[gate_n], m1=None)
     # PMOS gates: the same below the PMOS, stub down to its bus at u = 0.5
-    column.rect("GatPoly", -1.57, yp - 0.62, 1.57, yp - 0.18)
-    for j in range(4):
-        centred_box(drawing, "Cont", column.x(-1.32 + 0.88 * j), yp - 0.40, 0.16, 0.16)
-    column.rect("Metal1", -1.45, yp - 0.53, 1.45, yp - 0.27)
+    reach = (fingers - 1) / 2 * 0.88
+    column.rect("GatPoly", -reach - 0.25, yp - 0.62, reach + 0.25, yp - 0.18)
+    for j in range(fingers):
+        centred_box(drawing, "Cont", column.x(-reach + 0.88 * j), yp - 0.40, 0.16, 0.16)
+    column.rect("Metal1", -reach - 0.13, yp - 0.53, reach + 0.13, yp - 0.27)
     column.rect("Metal1", 0.355, CHOP_BUS[gate_p] - 0.145, 0.645, yp - 0.27)
     via1(drawing, column.x(0.5), CHOP_BUS[gate_p], m1=None)
 

@@ -46,18 +46,18 @@ corner and the output ripple.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| function_typical, gain for 1 mV in | 98 to 102 V/V | 100.08 V/V | tt | extracted core |
-| function, gain for 1 mV in | 98 to 102 V/V | 100.20 V/V | ff_hot | extracted core |
-| offset, residual, ten samples | -25 to 25 uV | -5.42 uV | ss_cold, sample 2 | extracted core |
-| noise at 200 kHz (estimate from .noise) | at most 22 nV/rtHz | 19.52 nV/rtHz | ss_hot | extracted core |
-| gain_error, chopping | -1 to 1 % | -0.023 % | ff_hot | extracted core |
-| phase_margin, loop held in one phase | at least 55 deg | 89.24 deg | ff_cold | extracted core |
+| function_typical, gain for 1 mV in | 98 to 102 V/V | 100.01 V/V | tt | extracted core |
+| function, gain for 1 mV in | 98 to 102 V/V | 100.05 V/V | ff_hot | extracted core |
+| offset, residual, ten samples | -25 to 25 uV | -4.02 uV | ss_cold, sample 2 | extracted core |
+| noise at 200 kHz (estimate from .noise) | at most 22 nV/rtHz | 20.48 nV/rtHz | ss_hot | extracted core |
+| gain_error, chopping | -1 to 1 % | -0.020 % | ff_hot | extracted core |
+| phase_margin, loop held in one phase | at least 55 deg | 89.25 deg | ff_cold | extracted core |
 | startup, settling after the supply ramp | 0 to 100 us | 49.0 us | ss_cold, ss_hot | extracted core |
 | swing_high at 3.0 V, into 10 kOhm | at most 150 mV | 37.0 mV | ss_hot | extracted core |
-| swing_low at 3.0 V, into 10 kOhm | at most 150 mV | 44.1 mV | ss_hot | extracted core |
-| supply_current, main bench | at most 250 uA | 179.2 uA | tt | extracted core |
-| model_agreement, output for 1 mV in | -2 to 2 % | -0.21 % | ff_hot | model against extracted core |
-| offset_stretch (stretch, gates nothing) | -5 to 5 uV | -5.42 uV, missed | ss_cold, sample 2 | extracted core |
+| swing_low at 3.0 V, into 10 kOhm | at most 150 mV | 44.2 mV | ss_hot | extracted core |
+| supply_current, main bench | at most 250 uA | 178.7 uA | tt | extracted core |
+| model_agreement, output for 1 mV in | -2 to 2 % | -0.061 % | ff_hot | model against extracted core |
+| offset_stretch (stretch, gates nothing) | -5 to 5 uV | -4.02 uV, met | ss_cold, sample 2 | extracted core |
 
 Both planted circuit faults are caught in the same run: the start-up device's gate on vbn fails
 startup, and a unit dropped from the divider fails function while the model's gain follows it
@@ -70,11 +70,11 @@ planted layout fault caught by LVS.
 | Row | Limit | Worst | At | Range | Source |
 |---|---|---|---|---|---|
 | chopper_function, transfer a, b to ya, yb | 0.99 to 1.01 V/V | 1.000 V/V | tt | 1.000 at every corner | extracted core |
-| input_stage_function, first-stage DC gain | at least 80 dB | 97.3 dB | ff_hot | 97.3 to 105.4 dB | extracted core |
+| input_stage_function, first-stage DC gain | at least 80 dB | 97.0 dB | ff_hot | 97.0 to 105.3 dB | extracted core |
 
 The long records of the model run outside CI. `make spectra` (16 s at tt with chopping on and
-off) gives a chopped floor of 15.5 nV/rtHz from 1 Hz to 1 kHz, against 3.9 uV/rtHz at 1 Hz
-without chopping, whose 1/f corner lies at 10.9 kHz. `make ripple` gives 24 to 39 mV of output
+off) gives a chopped floor of 15.9 nV/rtHz from 1 Hz to 1 kHz, against 3.9 uV/rtHz at 1 Hz
+without chopping, whose 1/f corner lies at 10.3 kHz. `make ripple` gives 24 to 39 mV of output
 ripple peak to peak per millivolt of held offset, and agrees with the transistor transient of the
 tt sample with the largest held offset within 1.5%. Both read the parameters that the model bench
 left in build/signoff/firmchop.
@@ -146,7 +146,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/:
 
 ## Open items
 
-signoff/pending lists what is not met, one row each with its reason, and CI prints it. The stretch
-row offset_stretch is missed by one sample of fifty and gates nothing. Three cascode sizings on the
-schematics reduced the offset's mismatch term by up to 18%, and each would need the input stage
-redrawn (doc/design_review.rst, S1).
+signoff/pending lists what is not met, one row each with its reason, and CI prints it ("none"
+when it is empty). It is empty: every row of the specification is met, the stretch row
+offset_stretch among them since the chopper switches were cut to 8 um (doc/design_review.rst,
+S1).
