@@ -156,17 +156,18 @@ def chopper_switch(drawing, xc, side, net_in, net_out, gate_n, gate_p):
     # Even strips are the input, odd strips the output; an M2 track over each device a quarter of
     # the finger up joins the inputs and one three quarters up the outputs, and M3 verticals, input
     # at u = -1.2 and output at u = 1.2, take them up.
+    tracks = ((height / 4, 0), (3 * height / 4, 1))
     for y0, pitch in ((yn, 0.98), (yp, 0.88)):
         half = max(fingers / 2 * pitch + 0.15, 1.35)
-        for dy, kind in ((1.0, 0), (3.0, 1)):
+        for dy, kind in tracks:
             y = y0 + dy
             column.rect("Metal2", -half, y - 0.25, half, y + 0.25)
             for k in range(kind, fingers + 1, 2):
                 via1(drawing, column.x((k - fingers / 2) * pitch), y, m2=None)
             via2(drawing, column.x(1.2 if kind else -1.2), y)
     top_in = CHOP_TOP[net_in][0 if side < 0 else 1]
-    column.rect("Metal3", -1.6, yn + 0.75, -0.8, top_in + 0.25)
-    column.rect("Metal3", 0.8, yn + 2.75, 1.6, CHOP_TOP[net_out] + 0.25)
+    column.rect("Metal3", -1.6, yn + tracks[0][0] - 0.25, -0.8, top_in + 0.25)
+    column.rect("Metal3", 0.8, yn + tracks[1][0] - 0.25, 1.6, CHOP_TOP[net_out] + 0.25)
     via2(drawing, column.x(-1.2), top_in)
     via2(drawing, column.x(1.2), CHOP_TOP[net_out])
     # NMOS gates: poly bar over the finger tops, contacts, Metal1 bar, stub up to its bus at u = -0.5
