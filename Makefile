@@ -4,7 +4,7 @@ CORNER ?= tt
 DRAWN := chopper input_stage
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout extract layout-pictures typical test pytest signoff bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch crossings characterise datasheet spectra ripple
+.PHONY: setup layout extract layout-pictures typical test pytest pytest-quiet signoff $(SIGNOFF_RUNS) bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch review-d4 review-d5 review-d6 review-d7 review-states crossings characterise datasheet spectra ripple
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -31,16 +31,27 @@ typical: setup extract
 bench: extract
 	signoff sim signoff/firmchop.toml $(BENCH) --corner $(CORNER)
 
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
 
-test: setup extract pytest signoff
+# each run's output is printed whole when it ends, so that parallel runs do not interleave
+$(SIGNOFF_RUNS): signoff-%:
+	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; exit $$status
+
+pytest-quiet:
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; status=$$?; cat build/pytest.log; exit $$status
+
+# the suite and the configurations run side by side, because signoff leaves cores idle between benches
+test: setup extract
+	@$(MAKE) --no-print-directory -j $$(( $(words $(SIGNOFF_RUNS)) + 1 )) pytest-quiet $(SIGNOFF_RUNS)
 
 # design review runs, outside CI; results go to doc/design_review.rst
-review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch: review-%: setup
+review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch review-d4 review-d5 review-d6 review-d7 review-states: review-%: setup
 	$(PYTHON) review/runs.py $*
 
 # corner crossings on the extracted core, outside CI

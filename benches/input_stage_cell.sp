@@ -9,8 +9,9 @@ vsrc src ref {vin}
 rsrc src inp 1k
 vclk clkgen 0 {vdd}
 rclk clkgen clk 100
+vrrl rrl 0 0
 
-xdut inp ref out clk vdd 0 firmchop
+xdut inp ref out clk rrl vdd 0 firmchop
 
 rload out ref 10k
 cload out ref 50p

@@ -10,11 +10,14 @@ rsrc src pin 1k
 
 vclk clkgen 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclk clkgen clk 100
+* ripple loop held in reset through the operating point and the first period
+vrrl rrlgen 0 pwl(0 0 {1.25*period} 0 {1.25*period+5n} {vdd})
+rrrl rrlgen rrl 100
 
 * current into each pin is positive
 vinp pin inp 0
 vinn fb inn 0
-xamp inp inn out clk vdd 0 opamp
+xamp inp inn out ref clk rrl vdd 0 opamp
 xdivider out fb ref 0 divider
 cw_fb fb 0 30f ; estimated wire load, as in firmchop
 
@@ -36,13 +39,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save out ref src clkgen qinp qinn
-tran 20n 226u
+save out ref src clkgen rrl qinp qinn
+tran 20n 241u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)
+let rrl = v(rrl)
 let qinp = v(qinp) * 1e-12
 let qinn = v(qinn) * 1e-12
-wrdata inputs.dat vout vin clk qinp qinn
+wrdata inputs.dat vout vin clk qinp qinn rrl
 .endc
 .end

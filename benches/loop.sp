@@ -8,9 +8,10 @@ vref ref 0 {vdd/2}
 vsrc src ref 0
 rsrc src inp 1k
 vclk clk 0 {clkhold}
+vrrl rrl 0 0
 
 * the divider tap drives the amplifier's inverting input through the injection source
-xamp inp fbin out clk vdd 0 opamp
+xamp inp fbin out ref clk rrl vdd 0 opamp
 xdivider out fb ref 0 divider
 vinj fbin fb dc 0 ac 1
 

@@ -5,14 +5,17 @@ firmchop offset bench: input at the common mode, then a 1 mV step
 
 vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
-* zero for 45 periods, then 1 mV in the middle of a half period
-vsrc src ref pwl(0 0 226.25u 0 226.27u 1m)
+* zero for 48 periods, then 1 mV in the middle of a half period
+vsrc src ref pwl(0 0 241.25u 0 241.27u 1m)
 rsrc src inp 1k
 
 vclk clkgen 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclk clkgen clk 100
+* ripple loop held in reset through the operating point and the first period
+vrrl rrlgen 0 pwl(0 0 {1.25*period} 0 {1.25*period+5n} {vdd})
+rrrl rrlgen rrl 100
 
-xdut inp ref out clk vdd 0 firmchop
+xdut inp ref out clk rrl vdd 0 firmchop
 
 rload out ref 10k
 cload out ref 50p
@@ -22,17 +25,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save out ref src clkgen
+save out ref src clkgen rrl
 
 * clock held low at the operating point
 op
 let vout = v(out) - v(ref)
 wrdata held.dat vout
 
-tran 20n 306u
+tran 20n 321u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)
-wrdata offset.dat vout vin clk
+let rrl = v(rrl)
+wrdata offset.dat vout vin clk rrl
 .endc
 .end

@@ -7,16 +7,19 @@ firmchop psrr bench: supply to output at 1 kHz with the clock held high then low
 * supply moved by 0.1 V towards the inside of 3.0 to 3.6 V, reference kept at the corner's
 vdd vdd 0 dc {supply} ac {1-acin}
 vref ref 0 {vdd/2}
-* zero for 45 periods, then 1 mV in the middle of a half period
-vsrc src ref dc 0 ac {acin} pwl(0 0 226.25u 0 226.27u 1m)
+* zero for 48 periods, then 1 mV in the middle of a half period
+vsrc src ref dc 0 ac {acin} pwl(0 0 241.25u 0 241.27u 1m)
 rsrc src inp 1k
 
 * clock held at the supply's level for the ac runs, running for the transients
 vhold hold 0 {held*supply}
 vclk clkgen hold pulse(0 {supply} 0 5n 5n {period/2-5n} {period})
 rclk clkgen clk 100
+* ripple loop held in reset through the operating point and the first period
+vrrl rrlgen 0 pwl(0 0 {1.25*period} 0 {1.25*period+5n} {supply})
+rrrl rrlgen rrl 100
 
-xdut inp ref out clk vdd 0 firmchop
+xdut inp ref out clk rrl vdd 0 firmchop
 
 rload out ref 10k
 cload out ref 50p
@@ -62,21 +65,23 @@ wrdata psrr_ac.dat supply_high input_high supply_low input_low
 * chopped offset at the corner's supply, then at the moved one
 alterparam acin=0
 reset
-save out ref src clkgen vdd
-tran 20n 306u
+save out ref src clkgen rrl vdd
+tran 20n 321u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)
+let rrl = v(rrl)
 let supply = v(vdd)
-wrdata psrr_base.dat vout vin clk supply
+wrdata psrr_base.dat vout vin clk supply rrl
 
 alterparam moved=1
 reset
-tran 20n 306u
+tran 20n 321u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)
+let rrl = v(rrl)
 let supply = v(vdd)
-wrdata psrr_moved.dat vout vin clk supply
+wrdata psrr_moved.dat vout vin clk supply rrl
 .endc
 .end

@@ -14,7 +14,8 @@ vphase phase 0 pulse(0 {running} 0 5n 5n {period/2-5n} {period})
 bclk clkgen 0 v = v(phase) * v(vdd)
 rclk clkgen clk 100
 
-xdut inp ref out clk vdd 0 firmchop
+* ripple loop enabled from the start of the ramp
+xdut inp ref out clk vdd vdd 0 firmchop
 
 rload out ref 10k
 cload out ref 50p

@@ -8,8 +8,9 @@ vref ref 0 {vdd/2}
 vsrc src ref {vin}
 rsrc src inp 1k
 vclk clk 0 {vdd}
+vrrl rrl 0 0
 
-xdut inp ref out clk vdd 0 firmchop
+xdut inp ref out clk rrl vdd 0 firmchop
 
 rload out ref 10k
 cload out ref 50p

@@ -1,8 +1,8 @@
 .include opamp.spice
 .include divider.spice
 
-.subckt firmchop inp ref out clk vdd vss
-xamp inp fb out clk vdd vss opamp
+.subckt firmchop inp ref out clk rrl vdd vss
+xamp inp fb out ref clk rrl vdd vss opamp
 xdivider out fb ref vss divider
 cw_fb fb vss 30f                                         ; estimated wire load
 .ends firmchop

@@ -35,6 +35,9 @@ Block diagram
           |                                        Miller caps from out to gp and gn
    out ---+-- 99 kOhm --- fb --- 1 kOhm --- ref                       [divider]
 
+   out, ref --> 4 pF each --> [chopper sense] --> integrator, vi --> Gm4 --> f1, f2
+                                   clk, rrl        [ripple loop]
+
 The divider is 20 identical 9 kOhm rppd units, 11 in series from out to fb and 9 in parallel
 from fb to ref, so the end resistance of the units and its temperature coefficient cancel in the
 ratio.
@@ -61,6 +64,9 @@ Pins
    * - clk
      - input
      - Chopping clock, vdd-level CMOS, 200 kHz, 50% duty
+   * - rrl
+     - input
+     - Ripple loop enable, vdd-level CMOS, high runs the loop
    * - vdd
      - supply
      - 3.0 to 3.6 V
@@ -101,7 +107,11 @@ Operating conditions
      - Every figure is taken at mid-supply
    * - ref
      - vdd/2
-     - Low impedance, it carries the divider and load currents
+     - Low impedance, it carries the divider and load currents, and it is the ripple loop's
+       balance point
+   * - rrl
+     - vdd or vss
+     - Held low through power-up or raised with the supply (see Application notes)
    * - Load
      - 10 kOhm and 50 pF to ref
      - Phase margin and swing rows hold into this load
@@ -254,8 +264,22 @@ Bridge connection
 Clock
    The clock must be a vdd-level CMOS clock of 200 kHz with 50% duty. A duty error d leaves 2d
    times the held offset as residual offset, so 1 ns of duty error with a 1.5 mV held offset
-   gives 0.6 uV. A clock that stops leaves the held offset of up to 1.5 mV at the input. The
-   clock runs while the supply ramps up, and the output settles within 100 us of the ramp's end.
+   gives 0.6 uV. A clock that stops leaves the held offset of up to 1.5 mV at the input, and the
+   ripple loop resets itself after about four missing periods (see Ripple loop). The clock runs
+   while the supply ramps up, and the output settles within 100 us of the ramp's end.
+
+Ripple loop
+   rrl is a vdd-level CMOS input. High runs the ripple loop, low holds its integrator in reset
+   with Gm4 at its balance point, where the amplifier behaves as one without the loop and Gm4
+   still draws its bias and adds its noise. rrl may be tied to vdd. The integrator stays in
+   reset while the bias is starting, so the loop starts by itself after power-up and settles
+   within the figure of row ripple_settle once the output has left the rails. It also stays in
+   reset while the clock has stopped for more than about four periods and while the output
+   clips, so neither a lost clock nor an overload winds it up, and it acquires again from the
+   balance point afterwards. The loop's balance point is ref, so ref must sit at mid-supply
+   while rrl is high. With the clock held for a test, rrl should be low, because the loop then
+   has no dc operating point of its own; the clock-loss reset covers a clock held with rrl
+   high.
 
 Ripple filtering
    The output carries the chop ripple at 200 kHz, up to 55 mV peak to peak for the largest held

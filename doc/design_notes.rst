@@ -198,3 +198,87 @@ of the five corners gave corner means of 0.13 to 0.58 uV and a sigma of 1.77 to 
 extracted core (``signoff sim signoff/firmchop.toml offset --samples 10`` at each corner) the
 sigma fell to 1.29 to 1.44 uV and the worst of the fifty samples is -4.02 uV (ss_cold, sample
 2), which meets the stretch row.
+
+Ripple loop with the wrong sign
+-------------------------------
+
+The first ripple loop had the gate of Gm4 on f1 driven by vi. With 0.3 uA of offset current
+forced into f1 in a test copy of opamp, the ripple grew from 47 mV to 160 mV peak to peak within
+25 periods at tt, and vi ran to the integrator's rail. Gm4's gates were swapped, so that vi now
+drives the device on f2, and the same test settles to 0.3 mV.
+
+Bias detector that never released
+---------------------------------
+
+The bias detector first had two 0.3 um by 10 um PMOS devices in series with their gates on vss
+as its pull-up, against one 5.5 um sink finger on vbn. The pull-up carried more than the
+finger, so dead stayed high with the bias running and the integrator never left reset. The
+pull-up is now six such devices in series with their gates on vcn, as the bias start-up's, and
+the sense device is 10 um wide and 1 um long, far stronger once vbn is up.
+
+Sense chopper charge at the balance point
+-----------------------------------------
+
+The balance point was first a replica of the integrator's mirror diode, near 1.35 V at tt. The
+sense chopper then worked where its NMOS switches carry twice the channel charge of its PMOS
+switches, and with out and ref held equal the integrator drifted by 581 uV a period at ff_cold,
+so the loop settled at 1.64 mV of residual ripple with no mismatch at all. The balance point is
+now ref, at mid-supply, where the two charges nearly cancel, and the sense capacitors are 4 pF
+instead of 2 pF, because the residual is the charge over Csense. With Gm4 narrowed to keep fu,
+the nominal residual fell to 0.46 mV at ff_cold and 0.26 mV at tt.
+
+Ripple loop open during a start-up with the clock held
+------------------------------------------------------
+
+The 1 ms supply ramp of the start-up bench, with the clock held and rrl tied to vdd, stopped at
+345 us with "timestep too small" at tt. The clock-loss detectors charge from the bias, so while
+the bias was down they read a held clock as a running one, and for about 20 us after the bias
+started the integrator ran with no clock and no dc operating point. Both detectors are now set
+to "lost" while the bias detector reads the bias as down, and the ramp completes at every
+corner.
+
+rrl edge on a clock edge
+------------------------
+
+With rrl raised at exactly one period, its edge fell on the clock's rising edge, and the main
+bench stopped with "timestep too small" at tt as the reset switches released. Every bench now
+raises rrl at 1.25 periods, in the middle of the clock's high half.
+
+Six-input nor at the rrl edge
+-----------------------------
+
+With the six flags in one nor, whose PMOS stack was six devices high, four of thirty offset
+samples at tt and ff_cold stopped with "timestep too small" 2 ns into rrl's edge, and the others
+ran about twice as slowly as before. Reproduced on the saved deck of ff_cold sample 4, a larger
+wire load on rrl or a longer rrl inverter also passed, and a 1 pF load failed again, so the stack
+was the weak point and not the edge. The flags now go through a three-input and a two-input nor
+into a nand, and the same four samples run through.
+
+Stopped-clock operating point at the cold corners
+-------------------------------------------------
+
+The stopped-clock bench first took its figure from operating points with the clock held and rrl
+high. At ss_cold and ff_cold 19 of 20 draws failed to converge (gmin and source stepping both
+failed, and the transient operating point stopped). With rrl low the same operating points
+converge, because reset then ties the integrator's inputs from the first iteration, while with
+rrl high the reset depends on the clock-loss detector and the inputs float in between. Nodesets
+on the loop's nodes and more gmin or source steps did not help. The bench now starts from the
+operating point with rrl low and raises rrl with the clock held, and reads the output after 1 ms.
+That time does not hold the leakage walk that the clock-loss reset prevents, so the row shows the
+offset with the clock stopped and the reset working, and D5 shows the reset itself.
+
+Ripple loop released while the output still slewed
+--------------------------------------------------
+
+After a 0.5 ms overdrive the reset released 1.4 to 4.2 us after gp and gn left the rails, while
+the output was still at the rail with 1.5 V to travel. The sense capacitor carried that swing
+into the integrator, and at ff_cold the ripple after the release reached 110 mV against 65 mV
+with the loop off. The clip flags now charge a 0.3 pF hold node that a 40 nA sink discharges, so
+the reset outlasts the clipping by about 20 us.
+
+Loop too fast at the fast corners
+---------------------------------
+
+The envelope runs of D6 gave fu of 14.5 kHz at ff_cold and 13.5 kHz at ff_hot, above 12 kHz, with
+Gm4 at 1.2 um by 2 um. The fast corners have the smallest cap_cmim, and fu goes as Csense over
+Cc Cint. Gm4 is now 3.6 um long, which cuts its gm by about a quarter.

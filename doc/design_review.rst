@@ -66,11 +66,13 @@ devices by their schematic names, so they run on the schematics.
      - Ripple per millivolt of chopped offset, and for the largest held offset among the samples.
      - ``make ripple``: the model's ripple for the largest held offset among the tt samples
        against that sample's transient, over the same 30 chop periods.
-     - Met. The offset bench now prints each sample's ripple. For tt sample 5 (held offset
-       -1285 uV) the transistors give 39.41 mV peak to peak and 16.38 mV at 200 kHz, the model
-       39.11 mV and 16.62 mV, -0.8% and +1.5%. Per millivolt of held offset the model gives
-       24.0 (ss_hot) to 38.9 mV (ff_cold) peak to peak, and 54.3 mV for the largest held offset
-       of the 50 samples (-1461 uV, ff_hot sample 5).
+     - Met before the ripple loop. For tt sample 5 (held offset -1285 uV) the transistors gave
+       39.41 mV peak to peak and 16.38 mV at 200 kHz, the model 39.11 mV and 16.62 mV, -0.8% and
+       +1.5%. Per millivolt of held offset the model gives 24.0 (ss_hot) to 38.9 mV (ff_cold)
+       peak to peak. The offset bench now runs with the ripple loop, whose residual ripple no
+       longer follows the held offset, and the model carries no loop yet, so ``make ripple``
+       gives the model's ripple with rrl low only and no longer compares it with the
+       transistors. D7 covers the ripple with the loop running.
    * - R5
      - At 3.6 V the drivers, switches and output devices exceed the kit's 3.3 V gate rating, and
        short switches are outside it even at 3.3 V.

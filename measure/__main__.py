@@ -16,17 +16,29 @@ def parser():
     top = Parser(prog="python3 -m measure")
     choices = top.add_subparsers(dest="bench", required=True, parser_class=Parser)
 
-    for name in ("main", "offset", "gain", "inputs", "cmrr", "psrr"):
+    for name in ("main", "gain", "inputs"):
         bench = choices.add_parser(name)
-        bench.add_argument("--skip", type=int, default=15, help="periods left out after the start")
-        bench.add_argument("--count", type=int, default=30, help="periods averaged")
+        bench.add_argument("--skip", type=int, default=benches.SKIP,
+                           help="whole periods from rrl's rising edge to the window")
+        bench.add_argument("--count", type=int, default=benches.COUNT, help="periods averaged")
     choices.choices["gain"].add_argument("--ideal", type=float, default=benches.NOMINAL_GAIN, help="ideal gain")
 
+    for name in ("offset", "cmrr", "psrr"):
+        bench = choices.add_parser(name)
+        bench.add_argument("--skip", type=int, default=benches.SKIP,
+                           help="whole periods from rrl's rising edge to the earliest start of the window")
+        bench.add_argument("--count", type=int, default=benches.COUNT, help="periods averaged before the step")
+
+    step = choices.add_parser("step")
+    step.add_argument("--skip", type=int, default=benches.SKIP,
+                      help="whole periods from rrl's rising edge to the earliest period of the step")
+
     sine = choices.add_parser("psrr_sine")
-    sine.add_argument("--skip", type=int, default=20, help="chop periods left out after the start")
+    sine.add_argument("--skip", type=int, default=characterise.SINE_SKIP,
+                      help="whole periods from rrl's rising edge to the window")
     sine.add_argument("--cycles", type=int, default=1, help="ripple periods measured")
 
-    for name in ("loop", "noise", "swing", "startup", "noise_devices", "common_mode"):
+    for name in ("loop", "noise", "swing", "startup", "noise_devices", "common_mode", "stopped"):
         choices.add_parser(name)
     return top
 

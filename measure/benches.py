@@ -6,11 +6,14 @@ from . import MeasureError
 from .contributions import grouped, read_values
 from .averages import line_amplitude, period_average, period_averages, window
 from .crossover import phase_margin, unity_crossover
-from .edges import rising_edges, settle_time, step_time
+from .edges import first_edge_after, last_rise, rising_edges, settle_time, step_time
 from .interpolation import loglog
 from .records import read_record
 
 NOMINAL_GAIN = 100.0
+SKIP = 16
+COUNT = 30
+ENABLE_SWING = 1.0
 DEAD_FRACTION = 0.1
 STEP_TOLERANCE = 0.1
 SETTLE_BAND = 1e-3
@@ -18,6 +21,11 @@ SETTLE_PERIODS = 5
 RAMP_TOLERANCE = 1e-3
 BIAS_TOLERANCE = 0.02
 NOISE_FREQUENCY = 200e3
+RIPPLE_PERIODS = 10
+RIPPLE_BAND = 0.1
+RIPPLE_LIMIT = 2.5e-3
+STEP_PERIODS = 5
+STOPPED_INPUT = 1e-3
 
 
 def check_alive(name, output, expected):
@@ -25,37 +33,93 @@ def check_alive(name, output, expected):
         raise MeasureError(f"{name}: output {output:g} V against {expected:g} V expected, amplifier dead")
 
 
-def chopped_averages(directory, name, skip, count, gain):
-    record = read_record(directory, name, ["time", "vout", "vin", "clk"])
+def chopped_record(directory, name, skip, columns=()):
+    """Record, rising clock edges, rrl's rising edge and the first clock edge skip whole periods after it."""
+    record = read_record(directory, name, ["time", "vout", "vin", "clk", "rrl", *columns])
     time = record.column("time")
     edges = rising_edges(time, record.column("clk"))
-    if len(edges) < skip + count + 1:
-        raise MeasureError(f"{name}: {len(edges)} rising clock edges, {skip + count + 1} needed")
+    try:
+        enabled = last_rise(time, record.column("rrl"), ENABLE_SWING)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: rrl {error}") from None
+    return record, edges, enabled, first_edge_after(edges, enabled, skip)
 
-    output = period_average(time, record.column("vout"), edges, skip, count)
-    source = period_average(time, record.column("vin"), edges, skip, count)
+
+def window_start(directory, name, skip=SKIP):
+    return chopped_record(directory, name, skip)[3]
+
+
+def chopped_averages(directory, name, skip, count, gain, columns=()):
+    record, edges, enabled, first = chopped_record(directory, name, skip, columns)
+    if len(edges) < first + count + 1:
+        raise MeasureError(f"{name}: {len(edges)} rising clock edges, {first + count + 1} needed")
+
+    time = record.column("time")
+    output = period_average(time, record.column("vout"), edges, first, count)
+    source = period_average(time, record.column("vin"), edges, first, count)
     if source == 0:
         raise MeasureError(f"{name}: input averages to 0")
     check_alive(name, output, gain * source)
-    return record, edges, output, source
+    return record, edges, enabled, first, output, source
 
 
-def main(directory, skip=15, count=30):
-    record, edges, output, source = chopped_averages(directory, "main.dat", skip, count, NOMINAL_GAIN)
-    supply = period_average(record.column("time"), record.column("idd"), edges, skip, count)
-    return [("gain", output / source), ("idd_ua", supply * 1e6)]
+def period_ripples(time, values, edges):
+    return np.array([np.ptp(window(time, values, start, stop)[1]) for start, stop in zip(edges[:-1], edges[1:])])
 
 
-def step_response(name, time, output, source, edges, skip, count, settle, step_count):
-    """First period of the offset window, the last whole periods before the input step, and the step's gain."""
+def ripple_settle(name, time, output, edges, enabled):
+    """Time from rrl's edge until the ripple of every whole period stays near its final value, and that value."""
+    ripples = period_ripples(time, output, edges)
+    if len(ripples) < SETTLE_PERIODS:
+        raise MeasureError(f"{name}: {len(ripples)} whole periods, {SETTLE_PERIODS} needed for the final ripple")
+    final = float(np.mean(ripples[-SETTLE_PERIODS:]))
+    outside = np.nonzero(np.abs(ripples - final) > RIPPLE_BAND * final)[0]
+    settled = outside[-1] + 1 if len(outside) else 0
+
+    # a loop that ends above the ripple row's limit, or is still moving, fails the row with the whole run after rrl
+    if final > RIPPLE_LIMIT or len(ripples) - settled < SETTLE_PERIODS:
+        state = (f"ends at {final * 1e3:.4g} mV, above {RIPPLE_LIMIT * 1e3:g} mV" if final > RIPPLE_LIMIT else
+                 f"is still moving in the last {SETTLE_PERIODS} periods")
+        print(f"{name}: output ripple {state}, so ripple_settle_us is a lower bound, rrl's rising edge to the end "
+              f"of the run", file=sys.stderr)
+        return time[-1] - enabled, final
+    return max(0.0, edges[settled] - enabled), final
+
+
+def main(directory, skip=SKIP, count=COUNT):
+    record, edges, enabled, first, output, source = chopped_averages(directory, "main.dat", skip, count,
+                                                                     NOMINAL_GAIN, ["idd"])
+    time = record.column("time")
+    supply = period_average(time, record.column("idd"), edges, first, count)
+    settle, final = ripple_settle("main.dat", time, record.column("vout"), edges, enabled)
+    return [
+        ("gain", output / source),
+        ("idd_ua", supply * 1e6),
+        ("ripple_settle_us", settle * 1e6),
+        ("ripple_final_mv", final * 1e3),
+    ]
+
+
+def step_index(name, time, source, edges, start, skip):
+    """Number of rising clock edges up to the input step, which must not come before period start."""
     try:
         step = step_time(time, source)
     except MeasureError as error:
         raise MeasureError(f"{name}: {error}") from None
 
     before = int(np.searchsorted(edges, step, side="right"))
-    if before - 1 < skip + count:
-        raise MeasureError(f"{name}: {max(before - 1, 0)} whole periods before the step, {skip + count} needed")
+    if before - 1 < start:
+        raise MeasureError(f"{name}: input steps in period {max(before - 1, 0)}, before period {start}, "
+                           f"which begins {skip} whole periods after rrl rises")
+    return before
+
+
+def step_response(name, time, output, source, edges, start, skip, count, settle, step_count):
+    """First period of the offset window, the last whole periods before the input step, and the step's gain."""
+    before = step_index(name, time, source, edges, start, skip)
+    if before - 1 - count < start:
+        raise MeasureError(f"{name}: {before - 1 - start} whole periods before the step from period {start}, "
+                           f"which begins {skip} whole periods after rrl rises, {count} needed")
     if before + settle + step_count >= len(edges):
         raise MeasureError(f"{name}: too few periods after the step, {settle + step_count} needed")
     first = before - 1 - count
@@ -70,17 +134,20 @@ def step_response(name, time, output, source, edges, skip, count, settle, step_c
     return first, gain, output_offset, source_offset
 
 
-def offset(directory, skip=15, count=30, settle=10, step_count=5):
-    record = read_record(directory, "offset.dat", ["time", "vout", "vin", "clk"])
+def offset(directory, skip=SKIP, count=COUNT, settle=10, step_count=5):
+    record, edges, _, start = chopped_record(directory, "offset.dat", skip)
     time, output, source = record.column("time"), record.column("vout"), record.column("vin")
-    edges = rising_edges(time, record.column("clk"))
     first, gain, output_offset, source_offset = step_response("offset.dat", time, output, source, edges,
-                                                              skip, count, settle, step_count)
+                                                              start, skip, count, settle, step_count)
 
-    # chop ripple over the offset window, for the model's ripple record
-    start, stop = edges[first], edges[first + count]
-    ripple = np.ptp(window(time, output, start, stop)[1])
-    line = line_amplitude(time, output, start, stop, count / (stop - start))
+    # ripple with the loop settled, over the last periods before the step
+    last = first + count
+    if last - RIPPLE_PERIODS < start:
+        raise MeasureError(f"offset.dat: the {RIPPLE_PERIODS} periods before the step begin before period {start}, "
+                           f"which begins {skip} whole periods after rrl rises")
+    begin, end = edges[last - RIPPLE_PERIODS], edges[last]
+    ripple = np.ptp(window(time, output, begin, end)[1])
+    line = line_amplitude(time, output, begin, end, RIPPLE_PERIODS / (end - begin))
 
     held = read_record(directory, "held.dat", ["vout"], rows=1, increasing=False)
     return [
@@ -91,9 +158,9 @@ def offset(directory, skip=15, count=30, settle=10, step_count=5):
     ]
 
 
-def gain(directory, skip=15, count=30, ideal=NOMINAL_GAIN):
-    _, _, output_positive, source_positive = chopped_averages(directory, "gain_pos.dat", skip, count, ideal)
-    _, _, output_negative, source_negative = chopped_averages(directory, "gain_neg.dat", skip, count, ideal)
+def gain(directory, skip=SKIP, count=COUNT, ideal=NOMINAL_GAIN):
+    *_, output_positive, source_positive = chopped_averages(directory, "gain_pos.dat", skip, count, ideal)
+    *_, output_negative, source_negative = chopped_averages(directory, "gain_neg.dat", skip, count, ideal)
     if source_positive == source_negative:
         raise MeasureError("gain_pos.dat and gain_neg.dat have the same input")
     measured = (output_positive - output_negative) / (source_positive - source_negative)
@@ -183,3 +250,45 @@ def noise_devices(directory):
     figures = [("vn_total_nv", values["inoise_spectrum"] * 1e9)]
     figures += [(f"vn_{name}_nv", density * 1e9) for name, density in sorted(groups.items(), key=lambda item: -item[1])]
     return figures
+
+
+def step(directory, skip=SKIP, settle=10):
+    record, edges, _, start = chopped_record(directory, "step.dat", skip)
+    time, output, source = record.column("time"), record.column("vout"), record.column("vin")
+    before = step_index("step.dat", time, source, edges, start, skip)
+    if before - 1 < STEP_PERIODS:
+        raise MeasureError(f"step.dat: {before - 1} whole periods before the step, {STEP_PERIODS} needed")
+    final_first = len(edges) - 1 - STEP_PERIODS
+    if final_first < before + settle:
+        raise MeasureError(f"step.dat: {len(edges) - 1 - before} whole periods after the step, "
+                           f"{settle + STEP_PERIODS} needed")
+
+    initial = period_average(time, output, edges, before - 1 - STEP_PERIODS, STEP_PERIODS)
+    final = period_average(time, output, edges, final_first, STEP_PERIODS)
+    source_change = (period_average(time, source, edges, final_first, STEP_PERIODS)
+                     - period_average(time, source, edges, before - 1 - STEP_PERIODS, STEP_PERIODS))
+    gain = (final - initial) / source_change
+    if abs(gain / NOMINAL_GAIN - 1) > STEP_TOLERANCE:
+        raise MeasureError(f"step.dat: step gain {gain:g}, not {NOMINAL_GAIN:g} within {STEP_TOLERANCE:.0%}")
+
+    after = period_averages(time, output, edges[before:])
+    direction = np.sign(final - initial)
+    overshoot = max(0.0, float(np.max(direction * (after - final)))) / abs(final - initial)
+    return [("overshoot_pct", overshoot * 100), ("step_gain", gain)]
+
+
+def stopped(directory):
+    record = read_record(directory, "stopped.dat", ["out_high", "out_low", "out_step"], rows=1, increasing=False)
+    high, low, stepped = (record.column(name)[-1] for name in ("out_high", "out_low", "out_step"))
+    gain = (stepped - low) / STOPPED_INPUT
+    if abs(gain / NOMINAL_GAIN - 1) > STEP_TOLERANCE:
+        raise MeasureError(f"stopped.dat: gain {gain:g} with the clock held low, "
+                           f"not {NOMINAL_GAIN:g} within {STEP_TOLERANCE:.0%}")
+
+    high_uv, low_uv = high / gain * 1e6, low / gain * 1e6
+    return [
+        ("stopped_uv", high_uv if abs(high_uv) >= abs(low_uv) else low_uv),
+        ("stopped_high_uv", high_uv),
+        ("stopped_low_uv", low_uv),
+        ("gain", gain),
+    ]

@@ -4,8 +4,8 @@ import numpy as np
 
 from . import MeasureError
 from .averages import line_amplitude, period_average, window_average
-from .benches import NOMINAL_GAIN, STEP_TOLERANCE, check_alive, chopped_averages, step_response
-from .edges import rising_edges
+from .benches import (COUNT, NOMINAL_GAIN, SKIP, STEP_TOLERANCE, check_alive, chopped_averages, chopped_record,
+                      step_response)
 from .records import read_record
 
 BENCHES = ("inputs", "common_mode", "cmrr", "psrr", "psrr_sine")
@@ -19,15 +19,19 @@ RIPPLE_FREQUENCY = 1e3
 MINIMUM_RIPPLE = 1e-3
 WHOLE_TOLERANCE = 1e-3
 
+# the deck's window, from 100 us to 1.1 ms with rrl rising at 6.25 us
+SINE_SKIP = 18
+
 
 def window_change(time, values, start, stop):
     return float(np.interp(stop, time, values) - np.interp(start, time, values))
 
 
-def inputs(directory, skip=15, count=30):
-    record, edges, _, _ = chopped_averages(directory, "inputs.dat", skip, count, NOMINAL_GAIN)
+def inputs(directory, skip=SKIP, count=COUNT):
+    record, edges, _, first, _, _ = chopped_averages(directory, "inputs.dat", skip, count, NOMINAL_GAIN,
+                                                     ["qinp", "qinn"])
     time = record.column("time")
-    start, stop = edges[skip], edges[skip + count]
+    start, stop = edges[first], edges[first + count]
 
     # charges from the deck's integrators, in coulombs
     positive = window_change(time, record.column("qinp"), start, stop) / (stop - start)
@@ -58,11 +62,10 @@ def common_mode(directory):
 def stepped_offset(directory, name, level, skip, count, settle, step_count):
     """Input-referred offset from the last whole periods before a 1 mV step, divided by the step's gain,
     and the average of the column level over the same periods."""
-    record = read_record(directory, name, ["time", "vout", "vin", "clk", level])
+    record, edges, _, start = chopped_record(directory, name, skip, [level])
     time, output, source = record.column("time"), record.column("vout"), record.column("vin")
-    edges = rising_edges(time, record.column("clk"))
     first, gain, output_offset, source_offset = step_response(name, time, output, source, edges,
-                                                              skip, count, settle, step_count)
+                                                              start, skip, count, settle, step_count)
     return output_offset / gain - source_offset, period_average(time, record.column(level), edges, first, count)
 
 
@@ -82,7 +85,7 @@ def rejection(pairs):
     return worst
 
 
-def cmrr(directory, skip=15, count=30, settle=10, step_count=5):
+def cmrr(directory, skip=SKIP, count=COUNT, settle=10, step_count=5):
     names = ("low", "mid", "high")
     offsets, levels = zip(*(stepped_offset(directory, f"cmrr_{name}.dat", "vcm", skip, count, settle, step_count)
                             for name in names))
@@ -98,7 +101,7 @@ def cmrr(directory, skip=15, count=30, settle=10, step_count=5):
     return figures + [("cmrr_db", value), ("cmrr_bound", float(bound))]
 
 
-def psrr(directory, skip=15, count=30, settle=10, step_count=5):
+def psrr(directory, skip=SKIP, count=COUNT, settle=10, step_count=5):
     base, base_supply = stepped_offset(directory, "psrr_base.dat", "supply", skip, count, settle, step_count)
     moved, moved_supply = stepped_offset(directory, "psrr_moved.dat", "supply", skip, count, settle, step_count)
     value, bound = rejection([(moved_supply - base_supply, moved - base)])
@@ -129,20 +132,19 @@ def psrr(directory, skip=15, count=30, settle=10, step_count=5):
     ]
 
 
-def psrr_sine(directory, skip=20, cycles=1):
+def psrr_sine(directory, skip=SINE_SKIP, cycles=1):
     if cycles < 1:
         raise MeasureError("--cycles must be at least 1")
-    record = read_record(directory, "psrr_sine.dat", ["time", "vout", "vin", "clk", "supply"])
+    record, edges, _, first = chopped_record(directory, "psrr_sine.dat", skip, ["supply"])
     time = record.column("time")
-    edges = rising_edges(time, record.column("clk"))
-    if len(edges) < skip + 2:
-        raise MeasureError(f"psrr_sine.dat: {len(edges)} rising clock edges, {skip + 2} needed")
+    if len(edges) < first + 2:
+        raise MeasureError(f"psrr_sine.dat: {len(edges)} rising clock edges, {first + 2} needed")
 
     # whole periods of the ripple, made of whole chop periods
-    chops = cycles * round(1 / (RIPPLE_FREQUENCY * np.mean(np.diff(edges[skip:]))))
-    if skip + chops >= len(edges):
-        raise MeasureError(f"psrr_sine.dat: {len(edges)} rising clock edges, {skip + chops + 1} needed")
-    start, stop = edges[skip], edges[skip + chops]
+    chops = cycles * round(1 / (RIPPLE_FREQUENCY * np.mean(np.diff(edges[first:]))))
+    if first + chops >= len(edges):
+        raise MeasureError(f"psrr_sine.dat: {len(edges)} rising clock edges, {first + chops + 1} needed")
+    start, stop = edges[first], edges[first + chops]
     spanned = (stop - start) * RIPPLE_FREQUENCY
     if abs(spanned - cycles) > WHOLE_TOLERANCE * cycles:
         raise MeasureError(f"psrr_sine.dat: {chops} chop periods span {spanned:.4f} periods of the ripple, "

@@ -19,6 +19,7 @@ GROUPS = [
     ("bias", r"xamp\.xbias\."),
     ("class_ab", r"xamp\.xcontrol\."),
     ("output", r"xamp\.xoutput\."),
+    ("ripple_loop", r"xamp\.xripple\."),
 ]
 
 

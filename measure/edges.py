@@ -31,3 +31,26 @@ def settle_time(time, signal, final, tolerance):
     if index == 0:
         return float(time[0])
     return float(crossing(time[index - 1], time[index], distance[index - 1], distance[index], 0.0))
+
+
+def last_rise(time, level, swing):
+    low, high = level.min(), level.max()
+    if not high - low >= swing:
+        raise MeasureError(f"never rises (moves {high - low:g} V, at least {swing:g} V needed)")
+    middle = (low + high) / 2
+
+    below = level < middle
+    if below[-1]:
+        raise MeasureError("ends low")
+    index = np.nonzero(below[:-1] & ~below[1:])[0][-1]
+    return float(crossing(time[index], time[index + 1], level[index], level[index + 1], middle))
+
+
+def first_edge_after(edges, at, periods):
+    """Index of the first rising edge at least the given whole clock periods after a time."""
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} rising clock edges, at least 2 needed")
+    period = float(np.mean(np.diff(edges)))
+
+    # an edge that lands on the bound only through rounding still counts
+    return int(np.searchsorted(edges, at + (periods - 1e-6) * period, side="left"))

@@ -10,8 +10,8 @@ from measure import MeasureError, benches
 from . import blocks, simulate
 
 VIN = 1e-3
-SKIP = 15
-COUNT = 30
+SKIP = benches.SKIP
+COUNT = benches.COUNT
 BLOCK_DECKS = ("first_stage.sp", "output_stage.sp", "divider.sp", "noise.sp")
 
 
@@ -36,8 +36,10 @@ def compare(folder, found):
     blocks.simulate(folder, blocks.transistor_deck(folder))
     transistor_gain = dict(benches.main(folder, SKIP, COUNT))["gain"]
 
-    result = simulate.run(found, VIN, SKIP + COUNT, Path(folder) / "model")
-    model_gain = result.average(SKIP, COUNT) / VIN
+    # the model has no rrl, so it averages the periods that the transistors' window found after rrl rose
+    first = benches.window_start(folder, "main.dat", SKIP)
+    result = simulate.run(found, VIN, first + COUNT, Path(folder) / "model")
+    model_gain = result.average(first, COUNT) / VIN
     return model_gain, transistor_gain
 
 

@@ -6,8 +6,9 @@ vref ref 0 {vdd/2}
 vsrc src ref 0
 rsrc src inp 1k
 vclk clk 0 {vdd}
+vrrl rrl 0 0
 
-xdut inp ref out clk vdd 0 firmchop
+xdut inp ref out clk rrl vdd 0 firmchop
 
 rload out ref 10k
 cload out ref 50p

@@ -1,4 +1,4 @@
-"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model|characterise|mismatch|stretch."""
+"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model|characterise|mismatch|stretch|d5|d6|d4|d7|states."""
 
 import argparse
 import re
@@ -15,11 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.records import read_figures  # noqa: E402
+from measure.records import read_record  # noqa: E402
 CONFIG = "review/review.toml"
 CROSSINGS = "review/crossings.toml"
 FAULT = "tests/faults/divider_unit_dropped.patch"
 CROSSING_CORNERS = ["ff_hot_3v0", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
-CROSSING_BENCHES = ["main", "loop", "swing", "noise", "startup", "offset", "chopper_cell", "input_stage_cell"]
+CROSSING_BENCHES = ["main", "loop", "swing", "noise", "startup", "offset", "step", "stopped", "chopper_cell",
+                    "input_stage_cell"]
 WORKERS = 6
 OUT = ROOT / "build/review"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_hot_3v0"]
@@ -243,7 +245,7 @@ def fault_model(corners):
 
 
 def crossings(corners):
-    options = {"offset": ["--samples", "2"], "swing": ["--at", "vdd=3.0"]}
+    options = {"offset": ["--samples", "2"], "stopped": ["--samples", "2"], "swing": ["--at", "vdd=3.0"]}
     jobs = [(bench, corner) for corner in corners for bench in CROSSING_BENCHES]
 
     def run(job):
@@ -263,6 +265,78 @@ def crossings(corners):
             figures.update({f"{bench}.{name}": value for name, value in results[bench, corner].items()})
         print(corner, " ".join(f"{name}={value:.4g}" if isinstance(value, float) else f"{name}={value}"
                                for name, value in figures.items()))
+
+
+# ripple loop: clock loss, overdrive and ref step at tt and the worst corner of each, envelope at every corner
+# The worst corners come from runs at all five: slowest reset on a lost clock, largest windup after the
+# overdrive, slowest recovery from the ref step.
+RIPPLE_BENCHES = {"d5_clock": ["tt", "ss_cold"], "d5_overdrive": ["tt", "ff_cold"], "d5_ref_step": ["tt", "ss_hot"]}
+RIPPLE_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+RIPPLE_WORKERS = 4
+HELD_OFFSET = "ioffset f1 vss 0.3u"
+FU_LIMIT_KHZ = 12.0
+
+
+def held_offset_copy():
+    """Cells with 0.3 uA drawn from f1, about 1 mV of held offset.
+
+    The source sits in ripple_loop, where f1 and vss are ports as in opamp. signoff takes only the library
+    cells from $cells and reads opamp through the deck's own include, so a changed opamp.spice would be ignored."""
+    folder = OUT / "d6_cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in (ROOT / "cells").glob("*.spice"):
+        text = cell.read_text()
+        if cell.name == "ripple_loop.spice":
+            if ".ends ripple_loop" not in text:
+                sys.exit("ripple_loop.spice has no line '.ends ripple_loop'")
+            text = text.replace(".ends ripple_loop", f"{HELD_OFFSET}\n.ends ripple_loop")
+        (folder / cell.name).write_text(text)
+    return folder.relative_to(ROOT)
+
+
+def ripple_runs(jobs):
+    def run(job):
+        bench, corner, defines = job
+        try:
+            return simulate(bench, corner, OUT / f"{bench}_{corner}", *defines), None
+        except RunFailed as error:
+            return {}, str(error)
+
+    with ThreadPoolExecutor(RIPPLE_WORKERS) as pool:
+        results = dict(zip([job[:2] for job in jobs], pool.map(run, jobs)))
+    for (bench, corner), (_, failure) in results.items():
+        if failure:
+            print(f"{bench} at {corner}:\n{failure}", file=sys.stderr)
+    return results
+
+
+def ripple_line(bench, corner, figures, failure, extra=""):
+    if failure:
+        return f"{bench}  {corner}  failed"
+    return f"{bench}  {corner}  " + "  ".join(f"{name}={value:.4g}" for name, value in figures.items()) + extra
+
+
+def d5(corners):
+    jobs = [(bench, corner, []) for bench, own in RIPPLE_BENCHES.items() for corner in corners or own]
+    results = ripple_runs(jobs)
+    for (bench, corner), (figures, failure) in results.items():
+        print(ripple_line(bench, corner, figures, failure))
+    if failed := [job for job, (_, failure) in results.items() if failure]:
+        raise RunFailed(f"{len(failed)} of {len(jobs)} runs failed")
+
+
+def d6(corners):
+    cells = held_offset_copy()
+    results = ripple_runs([("d6_envelope", corner, [f"cells={cells}"]) for corner in corners])
+    for (bench, corner), (figures, failure) in results.items():
+        netlist = OUT / f"{bench}_{corner}" / "spec" / bench / corner / "cells.spice"
+        if not failure and HELD_OFFSET not in netlist.read_text():
+            figures, failure = {}, f"{netlist.relative_to(ROOT)} lacks '{HELD_OFFSET}'"
+            print(failure, file=sys.stderr)
+        verdict = "" if failure else "  fu " + ("met" if figures["fu_khz"] <= FU_LIMIT_KHZ else "over")
+        print(ripple_line(bench, corner, figures, failure, verdict))
+    if failed := [corner for (_, corner), (figures, failure) in results.items() if failure or not figures]:
+        raise RunFailed(f"d6_envelope failed at {', '.join(failed)}")
 
 
 def timed_simulate(job):
@@ -364,12 +438,137 @@ CHARACTERISATION_TEXT = """\
 TIMING_TITLE = "CPU seconds of each run, ngspice included, at most three runs at once"
 
 
+# ripple loop start-up, draw-by-draw residual and states, on the schematics
+LOOP_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SAMPLES = 10
+SAMPLE_OPTIONS = ("--schematic", "--samples", str(SAMPLES), "-j", "4")
+CSENSE = 4e-12
+RIPPLE_LIMIT_MV = 2.5
+RIPPLE_GOAL_MV = 1.0
+
+# one node renamed, every device kept in its place, so that a seed draws the same devices as in the cells
+REWIRES = {
+    "follower": ("xrvi vi rst ref vss", "xrvi vi rst vi_open vss"),
+    "open_loop": ("xcsa sa out cap_cmim", "xcsa sa ref cap_cmim"),
+}
+
+
+def rewired_copy(case):
+    folder = OUT / "d7" / case
+    folder.mkdir(parents=True, exist_ok=True)
+    old, new = REWIRES[case]
+    for cell in (ROOT / "cells").glob("*.spice"):
+        text = cell.read_text()
+        if cell.name == "ripple_loop.spice":
+            if text.count(old) != 1:
+                sys.exit(f"ripple_loop.spice has {text.count(old)} lines starting '{old}', one expected")
+            text = text.replace(old, new)
+        (folder / cell.name).write_text(text)
+    return folder.relative_to(ROOT)
+
+
+def sample_figures(out, bench, corner):
+    """Figures of each sample, from its post.log, or from the lines of its run.log that the deck echoes."""
+    samples = []
+    for sample in range(1, SAMPLES + 1):
+        folder = out / "spec" / bench / f"{corner}_sample_{sample}"
+        if (folder / "post.log").is_file():
+            samples.append(read_figures(folder / "post.log"))
+            continue
+        log = (folder / "run.log").read_text(errors="replace")
+        figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE)}
+        if not figures:
+            raise RunFailed(f"{folder.relative_to(ROOT)}: no figure in run.log")
+        samples.append(figures)
+    return samples
+
+
+def sampled(bench, corner, out, *defines):
+    simulate(bench, corner, out, *defines, options=SAMPLE_OPTIONS)
+    return sample_figures(out, bench, corner)
+
+
+def d4(corners):
+    settle = {}
+    for corner in corners:
+        figures = simulate("startup", corner, OUT / f"d4_startup_{corner}")
+        settle[corner] = figures
+        print(f"startup  {corner}  " + "  ".join(f"{name}={value:.4g}" for name, value in figures.items()))
+    # settle_us falls on clock edges, so corners can tie
+    longest = max(figures["settle_us"] for figures in settle.values())
+    slowest = [corner for corner in corners if settle[corner]["settle_us"] > longest - 1e-3]
+    print(f"slowest start-up: {', '.join(slowest)}, settle_us={longest:.4g}")
+
+    for corner in dict.fromkeys(["tt", *slowest]):
+        figures = simulate("d4_startup", corner, OUT / f"d4_state_{corner}")
+        print(f"d4_startup  {corner}  " + "  ".join(f"{name}={value:.4g}" for name, value in figures.items()))
+
+
+def d7(corners):
+    follower, open_loop = rewired_copy("follower"), rewired_copy("open_loop")
+    for corner in corners:
+        held = sampled("d7_hold", corner, OUT / f"d7_hold_{corner}")
+        offsets = sampled("d7_hold", corner, OUT / f"d7_follower_{corner}", f"cells={follower}")
+        opened = sampled("d7_hold", corner, OUT / f"d7_open_hold_{corner}", f"cells={open_loop}")
+        drifts = sampled("d7_drift", corner, OUT / f"d7_drift_{corner}", f"cells={open_loop}")
+        closed = sampled("offset", corner, OUT / f"d7_offset_{corner}")
+
+        print(f"{corner}: same draw in each copy, held output over 100 and the integrator pair's drawn vth shift")
+        print("sample  held_uv  follower_held_uv  open_held_uv  offset_held_uv  "
+              "pair_delvto_uv  follower_pair_delvto_uv  open_pair_delvto_uv")
+        for sample, (cells, copy, opening, bench) in enumerate(zip(held, offsets, opened, closed), 1):
+            print(f"{sample}  {cells['held_uv']:.4f}  {copy['held_uv']:.4f}  {opening['held_uv']:.4f}  "
+                  f"{bench['held_uv']:.4f}  {cells['pair_delvto_uv']:.3f}  {copy['pair_delvto_uv']:.3f}  "
+                  f"{opening['pair_delvto_uv']:.3f}")
+
+        print(f"{corner}: residual ripple by draw")
+        print("sample  vos_int_uv  drift_uv  equivalent_mv  dq_fc  predicted_mv  ripple_mv  ripple_over_predicted")
+        rows = []
+        for sample, (copy, drift, bench) in enumerate(zip(offsets, drifts, closed), 1):
+            vos = copy["vos_int_uv"] * 1e-6
+            equivalent = drift["equivalent_mv"] * 1e-3
+            charge = CSENSE * (equivalent - 2 * vos)
+            predicted = abs(2 * vos + charge / CSENSE)
+            rows.append((sample, predicted, bench["ripple_mv"]))
+            print(f"{sample}  {vos * 1e6:.2f}  {drift['drift_uv']:.3f}  {equivalent * 1e3:.4f}  {charge * 1e15:.4f}  "
+                  f"{predicted * 1e3:.4f}  {bench['ripple_mv']:.4f}  {bench['ripple_mv'] / (predicted * 1e3):.3f}")
+        sample, predicted, ripple = max(rows, key=lambda row: row[1])
+        slope = np.polyfit([copy["vos_int_uv"] for copy in offsets], [drift["equivalent_mv"] for drift in drifts], 1)[0]
+        print(f"{corner}: largest prediction in sample {sample}, {predicted * 1e3:.4f} mV, closed-loop ripple "
+              f"{ripple:.4f} mV; equivalent ripple against vos_int, slope {slope * 1e3:.3f} (2 expected)")
+
+
+def states(corners):
+    for corner in corners:
+        out = OUT / f"states_{corner}"
+        samples = sampled("ripple_states", corner, out)
+        print(f"{corner}: sample  ripple_low_mv  ripple_high_mv")
+        for sample, figures in enumerate(samples, 1):
+            print(f"{corner}  {sample}  {figures['ripple_low_mv']:.4f}  {figures['ripple_high_mv']:.4f}")
+        low = max(range(SAMPLES), key=lambda index: samples[index]["ripple_low_mv"])
+        high = max(range(SAMPLES), key=lambda index: samples[index]["ripple_high_mv"])
+        worst = samples[high]["ripple_high_mv"]
+        verdict = "over the limit" if worst > RIPPLE_LIMIT_MV else "met" if worst <= RIPPLE_GOAL_MV else "limit met, goal not"
+        print(f"{corner}  largest ripple_low_mv={samples[low]['ripple_low_mv']:.4f} (sample {low + 1})  "
+              f"largest ripple_high_mv={worst:.4f} (sample {high + 1}), {verdict} "
+              f"({RIPPLE_LIMIT_MV:g} mV limit, {RIPPLE_GOAL_MV:g} mV goal)")
+
+        record = read_record(out / "spec" / "ripple_states" / f"{corner}_sample_{low + 1}", "ripple_states.dat",
+                             ["time", "vout"])
+        kept = OUT / f"states_{corner}_low_worst.dat"
+        np.savetxt(kept, np.column_stack([record.column("time"), record.column("vout")]), header="time vout",
+                   comments="", fmt="%.9e")
+        print(f"{corner}  record of sample {low + 1}: {kept.relative_to(ROOT)}")
+
+
 if __name__ == "__main__":
     runs = {"r1": (r1, ["tt", "ss_hot"]), "r2": (r2, CORNERS), "r6": (r6, ["tt"]), "r7": (r7, ["ss_hot"]),
             "stress": (stress, ["ff_hot"]),
             "crossings": (crossings, CROSSING_CORNERS), "fault_model": (fault_model, ["tt"]),
             "mismatch": (mismatch, ["tt"]), "stretch": (stretch, ["ss_cold", "ff_hot"]),
-            "characterise": (characterise, CHARACTERISE_CORNERS)}
+            "characterise": (characterise, CHARACTERISE_CORNERS),
+            "d4": (d4, LOOP_CORNERS), "d7": (d7, ["tt"]), "states": (states, LOOP_CORNERS),
+            "d5": (d5, None), "d6": (d6, RIPPLE_CORNERS)}
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=runs)
     parser.add_argument("--corner", action="append", help="in place of the run's own corners")

@@ -10,8 +10,11 @@ rsrc src inp 1k
 
 vclk clkgen 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclk clkgen clk 100
+* ripple loop held in reset through the operating point and the first period
+vrrl rrlgen 0 pwl(0 0 {1.25*period} 0 {1.25*period+5n} {vdd})
+rrrl rrlgen rrl 100
 
-xdut inp ref out clk vdd 0 firmchop
+xdut inp ref out clk rrl vdd 0 firmchop
 
 rload out ref 10k
 cload out ref 50p

@@ -30,6 +30,46 @@ extracted = "build/merged/chopper.spice"
 [[cell]]
 name = "input_stage"
 extracted = "build/merged/input_stage.spice"
+
+[[spec]]
+name = "ripple"
+figure = "offset.ripple_mv"
+max = 2.5
+unit = "mV"
+samples = 2
+corners = ["tt", "ss_hot", "ff_cold"]
+
+[[spec]]
+name = "ripple_goal"
+figure = "offset.ripple_mv"
+max = 1
+unit = "mV"
+samples = 2
+corners = ["tt", "ss_hot", "ff_cold"]
+stretch = true
+
+[[spec]]
+name = "ripple_settle"
+figure = "main.ripple_settle_us"
+min = 0
+max = 100
+unit = "us"
+
+[[spec]]
+name = "step_overshoot"
+figure = "step.overshoot_pct"
+min = 0
+max = 5
+unit = "%"
+
+[[spec]]
+name = "stopped_clock"
+figure = "stopped.stopped_uv"
+min = -3000
+max = 3000
+unit = "uV"
+samples = 2
+corners = ["tt", "ss_hot", "ff_cold"]
 """
 
 LIMITS = """kind = "models"
@@ -122,7 +162,7 @@ corners = ["tt", "ss_hot", "ff_cold"]
 stretch = true
 """
 
-# function: the low side is worse (98.7 at ss_hot); startup: the high side (95 at ss_hot)
+# function: the low side is worse (98.7 at ss_hot); rows with a floor of 0 take the largest value
 GAIN = {"tt": 101.2, "ss_hot": 98.7, "ff_cold": 100.0}
 OFFSET = {("tt", 1): 3.1, ("tt", 2): -7.9, ("ss_hot", 1): -2.0, ("ss_hot", 2): 8.4, ("ff_cold", 1): 0.5,
           ("ff_cold", 2): -1.0}
@@ -133,6 +173,13 @@ MARGIN = {"tt": (60.0, 62.0), "ss_hot": (57.5, 58.0), "ff_cold": (70.0, 71.0)}
 SETTLE = {"tt": 30.0, "ss_hot": 95.0, "ff_cold": 12.0}
 SWING = {"tt": 40.0, "ss_hot": 35.0, "ff_cold": 21.0}
 CURRENT = {"tt": 150.5, "ss_hot": 210.3, "ff_cold": 99.0}
+RIPPLE = {("tt", 1): 0.82, ("tt", 2): 1.31, ("ss_hot", 1): 1.9, ("ss_hot", 2): 0.6, ("ff_cold", 1): 0.45,
+          ("ff_cold", 2): 0.44}
+RIPPLE_SETTLE = {"tt": 42.0, "ss_hot": 7.5, "ff_cold": 61.25}
+RIPPLE_FINAL = {"tt": 0.78, "ss_hot": 1.62, "ff_cold": 0.41}
+OVERSHOOT = {"tt": 1.2, "ss_hot": 3.4, "ff_cold": 0.3}
+STOPPED = {("tt", 1): -1200.0, ("tt", 2): 850.0, ("ss_hot", 1): 400.0, ("ss_hot", 2): -2210.5, ("ff_cold", 1): 1500.0,
+           ("ff_cold", 2): -30.0}
 MODEL = {"gm1_us": 340.0, "a1_db": 99.5, "a2": 8.5, "f2_khz": 220.0, "cc_pf": 24.0, "divider_gain": 100.004,
          "en_white_nv": 15.4, "fc_khz": 11.6, "flicker_exponent": 1.14, "model_gain": 99.9923,
          "transistor_gain": 100.0814, "vos_held_uv": 3e-6}
@@ -148,6 +195,12 @@ def value_lines():
     lines += [f"supply_current,tt,{CURRENT['tt']},uA,schematic"]
     lines += [f"offset_stretch,{corner} sample {sample},{value},uV,schematic"
               for (corner, sample), value in OFFSET.items()]
+    for name in ("ripple", "ripple_goal"):
+        lines += [f"{name},{corner} sample {sample},{value},mV,schematic" for (corner, sample), value in RIPPLE.items()]
+    lines += [f"ripple_settle,{corner},{RIPPLE_SETTLE[corner]},us,schematic" for corner in CORNERS]
+    lines += [f"step_overshoot,{corner},{OVERSHOOT[corner]},%,schematic" for corner in CORNERS]
+    lines += [f"stopped_clock,{corner} sample {sample},{value},uV,schematic"
+              for (corner, sample), value in STOPPED.items()]
     return lines
 
 
@@ -168,6 +221,16 @@ def write_loop(path, margin, crossover):
                         "phase": -slope * np.log10(frequency / frequency[0])})
 
 
+def write_samples(run, swap=False):
+    """Offset and stopped bench post.log of every sample, samples 1 and 2 swapped if asked."""
+    for (corner, sample), offset in OFFSET.items():
+        folder = run / "spec" / "offset" / f"{corner}_sample_{3 - sample if swap else sample}"
+        write_post(folder, vos_uv=offset, held_uv=HELD[corner, sample], ripple_mv=RIPPLE[corner, sample])
+        folder = run / "spec" / "stopped" / f"{corner}_sample_{3 - sample if swap else sample}"
+        write_post(folder, stopped_uv=STOPPED[corner, sample], stopped_high_uv=STOPPED[corner, sample],
+                   stopped_low_uv=-5.0, gain=100.1)
+
+
 def write_run(run):
     spec = run / "spec"
     spec.mkdir(parents=True)
@@ -177,12 +240,12 @@ def write_run(run):
                                              "pending": "the model is not built yet"}]}}}
     (run / "report.json").write_text(json.dumps(report))
     write_values(run, value_lines())
+    write_samples(run)
 
     for corner in CORNERS:
-        write_post(spec / "main" / corner, gain=GAIN[corner], idd_ua=CURRENT[corner])
-        for sample in (1, 2):
-            write_post(spec / "offset" / f"{corner}_sample_{sample}", vos_uv=OFFSET[corner, sample],
-                       held_uv=HELD[corner, sample], ripple_mv=abs(HELD[corner, sample]) * 0.03)
+        write_post(spec / "main" / corner, gain=GAIN[corner], idd_ua=CURRENT[corner],
+                   ripple_settle_us=RIPPLE_SETTLE[corner], ripple_final_mv=RIPPLE_FINAL[corner])
+        write_post(spec / "step" / corner, overshoot_pct=OVERSHOOT[corner], step_gain=99.8)
 
         # a power law is a straight line in log-log, so its value at 200 kHz is exact
         folder = spec / "noise" / corner
@@ -270,6 +333,12 @@ def test_worst_high_side(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_worst_floor_takes_largest(order):
+    assert pick([(7.5, "a"), (61.25, "b")][::order], {"min": 0, "max": 100}) == (61.25, "b")
+    assert pick([(0.3, "a"), (3.4, "b")][::order], {"min": 0, "max": 5}) == (3.4, "b")
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_worst_one_sided(order):
     assert pick([(19.5, "a"), (12.4, "b")][::order], {"max": 22}) == (19.5, "a")
     assert pick([(89.39, "a"), (89.24, "b")][::order], {"min": 55}) == (89.24, "b")
@@ -295,22 +364,41 @@ def test_characteristics(project, order):
     assert rows["noise"]["Worst"] == "19.5"
     assert rows["noise"]["Min"] == "none"
     assert rows["phase_margin"]["Worst"] == "57.5"
-    assert rows["swing_high"]["Worst"] == "21"
-    assert rows["swing_high"]["At"] == "ff_cold at 3.0 V"
+    assert rows["swing_high"]["Worst"] == "40"
+    assert rows["swing_high"]["At"] == "tt at 3.0 V"
+    assert rows["ripple_settle (own)"]["Worst"] == "61.25"
+    assert rows["ripple_settle (own)"]["At"] == "ff_cold"
+    assert rows["step_overshoot (own)"]["Worst"] == "3.4"
+    assert rows["step_overshoot (own)"]["At"] == "ss_hot"
     assert rows["supply_current"]["Worst"] == "150.5"
 
     assert rows["function"]["Source"] == "transistors, extracted core (chopper, input stage), other blocks schematic"
     assert rows["model_agreement"]["Source"] == ("real-number model against transistors, extracted core (chopper, input stage), "
                                                  "other blocks schematic")
     assert {row["Run"] for row in rows.values()} == {"signoff/firmchop.toml, SIGNOFF OPEN"}
-    assert list(rows)[-1] == "offset_stretch (stretch)"
-    assert "2 of the 6 values of offset_stretch lie outside the specification's limits." in " ".join(text.split())
+    words = " ".join(text.split())
+    assert "for startup, swing_high, ripple_settle and step_overshoot the upper limit binds" in words
+    assert "2 of the 6 values of offset_stretch lie outside the specification's limits." in words
+
+
+def test_project_rows_follow_the_limits_file(project):
+    text, _ = generated(project)
+    rows = by_name(table(text))
+    assert list(rows)[8:] == ["offset_stretch (stretch)", "ripple (own)", "ripple_goal (own, stretch)",
+                              "ripple_settle (own)", "step_overshoot (own)", "stopped_clock (own)"]
+    assert rows["ripple (own)"]["Worst"] == "1.9"
+    assert rows["ripple (own)"]["At"] == "ss_hot, sample 1"
+    assert rows["stopped_clock (own)"]["Worst"] == "-2210.5"
+    words = " ".join(text.split())
+    assert ("Rows marked (own), here ripple, ripple_goal, ripple_settle, step_overshoot and stopped_clock, are the "
+            "project's own") in words
+    assert "2 of the 6 values of ripple_goal lie outside the project's limits." in words
 
 
 def test_not_measured_row_is_printed(project):
     text, _ = generated(project)
     rows = by_name(table(text))
-    assert len(rows) == 9
+    assert len(rows) == 14
     row = rows["model_agreement"]
     assert row["Worst"] == "not measured"
     assert row["At"] == "not measured"
@@ -319,8 +407,11 @@ def test_not_measured_row_is_printed(project):
 
 
 def test_first_line_names_the_run(project):
-    for text in generated(project):
-        first = text.splitlines()[0]
+    generated(project)
+    files = sorted((project / "project" / "doc" / "generated").glob("*.rst"))
+    assert [path.name for path in files] == ["characteristics.rst", "model.rst", "quiescent.rst", "ripple_loop.rst"]
+    for path in files:
+        first = path.read_text().splitlines()[0]
         assert first.startswith(".. generated by make datasheet (doc/generate.py) from ")
         assert first.endswith(f"{project / 'run'}, verdict SIGNOFF OPEN")
 
@@ -335,9 +426,35 @@ def test_quiescent(project):
     assert rows["tt"]["Held offset, highest (uV)"] == "333 (sample 2)"
     assert rows["ss_hot"]["Held offset, lowest (uV)"] == "-1461 (sample 2)"
     assert rows["ff_cold"]["Held offset, highest (uV)"] == "62.5 (sample 2)"
-    assert rows["ss_hot"]["Output ripple, largest (mV peak to peak)"] == "43.8 (sample 2)"
-    assert rows["tt"]["Output ripple, largest (mV peak to peak)"] == "24.4 (sample 1)"
+    assert rows["tt"]["Ripple with the loop running, largest (mV peak to peak)"] == "1.31 (sample 2)"
+    assert rows["ss_hot"]["Ripple with the loop running, largest (mV peak to peak)"] == "1.9 (sample 1)"
+    assert rows["tt"]["Stopped-clock offset, worst (uV)"] == "-1200 (sample 1)"
+    assert rows["ff_cold"]["Stopped-clock offset, worst (uV)"] == "1500 (sample 1)"
     assert "highest at ss_hot, 210.3 uA" in " ".join(text.split())
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_ripple_loop(project, swap):
+    write_samples(project / "run", swap)
+    generated(project)
+    text = (project / "project" / "doc" / "generated" / "ripple_loop.rst").read_text()
+    rows = by_name(table(text))
+    assert list(rows) == CORNERS
+
+    def sample(number):
+        return 3 - number if swap else number
+
+    ripple = "Ripple with the loop running, largest (mV peak to peak)"
+    assert rows["tt"][ripple] == f"1.31 (sample {sample(2)})"
+    assert rows["ss_hot"][ripple] == f"1.9 (sample {sample(1)})"
+    assert rows["ff_cold"][ripple] == f"0.45 (sample {sample(1)})"
+    assert rows["tt"]["Stopped-clock offset, worst (uV)"] == f"-1200 (sample {sample(1)})"
+    assert rows["ss_hot"]["Stopped-clock offset, worst (uV)"] == f"-2210 (sample {sample(2)})"
+    assert rows["ff_cold"]["Stopped-clock offset, worst (uV)"] == f"1500 (sample {sample(1)})"
+    assert rows["ff_cold"]["Ripple settling (us)"] == "61.25"
+    assert rows["ss_hot"]["Final ripple (mV peak to peak)"] == "1.62"
+    assert rows["ss_hot"]["Step overshoot (%)"] == "3.4"
+    assert "2 draws at each of three corners" in " ".join(text.split())
 
 
 def test_model_table(project):
@@ -396,7 +513,7 @@ def test_missing_report(project):
     ("function,tt,101.2,V/V", "line 2 has 4 fields"),
     ("function,tt,101.2,mV,schematic", "line 2 is in 'mV'"),
     ("function,nokit_corner,101.2,V/V,schematic", "no corner of the limits file"),
-    ("gain,tt,101.2,V/V,schematic", "row 'gain'"),
+    ("gain,tt,101.2,V/V,schematic", "row 'gain', which neither"),
 ])
 def test_garbled_values(project, line, reason):
     lines = value_lines()
@@ -430,6 +547,12 @@ def test_missing_post_log(project):
 def test_garbled_post_log(project, text, reason):
     (project / "run" / "spec" / "main" / "ss_hot" / "post.log").write_text(text)
     fails(project, reason)
+
+
+@pytest.mark.parametrize("folder", ["step/ss_hot", "stopped/tt_sample_2"])
+def test_missing_loop_post_log(project, folder):
+    (project / "run" / "spec" / folder / "post.log").unlink()
+    fails(project, f"{folder}/post.log: missing")
 
 
 def test_missing_held_offset(project):

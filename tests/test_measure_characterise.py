@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from test_measure_common import (HALF_EDGE, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, figures, garble,
-                                 rising_times, run_command, run_in_process, write_record)
+from test_measure_common import (ENABLE, FIRST, HALF_EDGE, PERIOD, assert_no_figure, chop_grid, chop_square,
+                                 drop_column, enable, enable_corners, figures, garble, rising_times, run_command,
+                                 run_in_process, write_record)
 
 GAIN = 100.0
 EDGE_CHARGE = 0.1e-12
@@ -17,10 +18,10 @@ def bound_figures(result, reason):
 
 # input currents
 
-def write_inputs(directory, positive, negative, edges=48, dead=False):
+def write_inputs(directory, positive, negative, edges=50, dead=False, enable_at=ENABLE):
     rising = rising_times(edges)
-    settled = rising[15]
-    time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=[settled])
+    settled = rising[FIRST]
+    time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=[settled, *enable_corners()])
     square = chop_square(time, rising)
 
     # charge moved at every edge returns at the next, a tenfold current while settling
@@ -30,7 +31,8 @@ def write_inputs(directory, positive, negative, edges=48, dead=False):
 
     output = 0.0 * time if dead else GAIN * 1e-3 + 10e-3 * square
     write_record(directory / "inputs.dat", {"time": time, "vout": output, "vin": 1e-3, "clk": 1.65 + 1.65 * square,
-                                            "qinp": charge(positive), "qinn": charge(negative)})
+                                            "qinp": charge(positive), "qinn": charge(negative),
+                                            "rrl": enable(time, enable_at)})
 
 
 def test_inputs_known_answer(tmp_path):
@@ -51,7 +53,7 @@ def test_inputs_swapped_pins_flip_the_offset_current(tmp_path):
 def test_inputs_window_after_settling(tmp_path):
     write_inputs(tmp_path, 200e-12, 200e-12)
     result = figures(run_in_process("inputs", tmp_path, "--skip", "5", "--count", "20"))
-    assert result["ib_na"] == pytest.approx(0.2 * (1 + 9 * 10 / 20), abs=1e-6)
+    assert result["ib_na"] == pytest.approx(0.2 * (1 + 9 * 11 / 20), abs=1e-6)
 
 
 def test_inputs_dead_amplifier(tmp_path):
@@ -60,15 +62,20 @@ def test_inputs_dead_amplifier(tmp_path):
 
 
 def test_inputs_short_record(tmp_path):
-    write_inputs(tmp_path, -300e-12, 320e-12, edges=45)
-    assert_no_figure(run_in_process("inputs", tmp_path), "46 needed")
+    write_inputs(tmp_path, -300e-12, 320e-12, edges=48)
+    assert_no_figure(run_in_process("inputs", tmp_path), "49 needed")
+
+
+def test_inputs_rrl_never_rises(tmp_path):
+    write_inputs(tmp_path, -300e-12, 320e-12, enable_at=None)
+    assert_no_figure(run_in_process("inputs", tmp_path), "rrl never rises")
 
 
 def test_inputs_missing_file(tmp_path):
     assert_no_figure(run_command("inputs", tmp_path), "inputs.dat")
 
 
-@pytest.mark.parametrize("column", ["qinp", "qinn", "clk"])
+@pytest.mark.parametrize("column", ["qinp", "qinn", "clk", "rrl"])
 def test_inputs_missing_column(tmp_path, column):
     write_inputs(tmp_path, -300e-12, 320e-12)
     drop_column(tmp_path / "inputs.dat", column)
@@ -143,15 +150,15 @@ def test_common_mode_garbled_line(tmp_path):
 
 # offsets before a 1 mV step: cmrr and dc psrr
 
-def write_stepped(path, level_name, level, offset, gain=GAIN, edges=64, after=46):
+def write_stepped(path, level_name, level, offset, gain=GAIN, edges=66, after=48, enable_at=ENABLE):
     rising = rising_times(edges)
     step = rising[after] + 1e-6
-    time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=[step - 5e-9, step + 5e-9])
+    time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=[step - 5e-9, step + 5e-9, *enable_corners()])
     square = chop_square(time, rising)
     source = np.interp(time, [step - 5e-9, step + 5e-9], [0.0, 1e-3])
     output = gain * (source + offset) + 20e-3 * square
     write_record(path, {"time": time, "vout": output, "vin": source, "clk": 1.65 + 1.65 * square,
-                        level_name: level + 1e-3 * square})
+                        level_name: level + 1e-3 * square, "rrl": enable(time, enable_at)})
 
 
 def write_cmrr(directory, offsets, levels=(0.2, 1.65, 2.2), gains=(GAIN, GAIN, GAIN)):
@@ -217,10 +224,17 @@ def test_cmrr_missing_file(tmp_path, name):
     assert_no_figure(run_in_process("cmrr", tmp_path), name)
 
 
-def test_cmrr_missing_level(tmp_path):
+@pytest.mark.parametrize("column", ["vcm", "rrl"])
+def test_cmrr_missing_column(tmp_path, column):
     write_cmrr(tmp_path, (2e-6, 0.5e-6, -4e-6))
-    drop_column(tmp_path / "cmrr_mid.dat", "vcm")
-    assert_no_figure(run_in_process("cmrr", tmp_path), "vcm")
+    drop_column(tmp_path / "cmrr_mid.dat", column)
+    assert_no_figure(run_in_process("cmrr", tmp_path), column)
+
+
+def test_cmrr_rrl_too_late(tmp_path):
+    write_cmrr(tmp_path, (2e-6, 0.5e-6, -4e-6))
+    write_stepped(tmp_path / "cmrr_low.dat", "vcm", 0.2, 2e-6, enable_at=ENABLE + PERIOD)
+    assert_no_figure(run_in_process("cmrr", tmp_path), "cmrr_low.dat: 29 whole periods before the step")
 
 
 def test_cmrr_garbled_line(tmp_path):
@@ -283,7 +297,14 @@ def test_psrr_missing_file(tmp_path, name):
     assert_no_figure(run_in_process("psrr", tmp_path), name)
 
 
-@pytest.mark.parametrize("name, column", [("psrr_ac.dat", "supply_low"), ("psrr_moved.dat", "supply")])
+def test_psrr_rrl_never_rises(tmp_path):
+    write_psrr(tmp_path)
+    write_stepped(tmp_path / "psrr_base.dat", "supply", 3.3, 1e-6, enable_at=None)
+    assert_no_figure(run_in_process("psrr", tmp_path), "psrr_base.dat: rrl never rises")
+
+
+@pytest.mark.parametrize("name, column", [("psrr_ac.dat", "supply_low"), ("psrr_moved.dat", "supply"),
+                                          ("psrr_base.dat", "rrl")])
 def test_psrr_missing_column(tmp_path, name, column):
     write_psrr(tmp_path)
     drop_column(tmp_path / name, column)
@@ -306,10 +327,11 @@ def clock_square(time, rising, period):
     return np.interp(time, corners, values)
 
 
-def write_sine(directory, ripple=100e-6, supply=20e-3, edges=224, period=PERIOD, dead=False):
+def write_sine(directory, ripple=100e-6, supply=20e-3, edges=224, period=PERIOD, dead=False, enable_at=ENABLE):
     rising = 2e-6 + period * np.arange(edges)
     corners = np.concatenate([rising + offset for offset in (-HALF_EDGE, HALF_EDGE)] +
-                             [rising + period / 2 + offset for offset in (-HALF_EDGE, HALF_EDGE)])
+                             [rising + period / 2 + offset for offset in (-HALF_EDGE, HALF_EDGE)] +
+                             [enable_corners()])
     time = np.union1d(np.linspace(0, rising[-1] + 3e-6, 20 * edges), corners)
     square = clock_square(time, rising, period)
     phase = 2 * np.pi * 1e3 * time
@@ -318,7 +340,7 @@ def write_sine(directory, ripple=100e-6, supply=20e-3, edges=224, period=PERIOD,
     output = GAIN * 1e-3 + ripple * np.sin(phase + 0.3) + 20e-3 * square + 0.05 * np.exp(-time / 10e-6)
     write_record(directory / "psrr_sine.dat", {
         "time": time, "vout": 0.0 * time if dead else output, "vin": 1e-3, "clk": 1.65 + 1.65 * square,
-        "supply": 3.3 + supply * np.sin(phase)})
+        "supply": 3.3 + supply * np.sin(phase), "rrl": enable(time, enable_at)})
 
 
 def test_psrr_sine_known_answer(tmp_path):
@@ -366,10 +388,16 @@ def test_psrr_sine_missing_file(tmp_path):
     assert_no_figure(run_command("psrr_sine", tmp_path), "psrr_sine.dat")
 
 
-def test_psrr_sine_missing_column(tmp_path):
+def test_psrr_sine_rrl_never_rises(tmp_path):
+    write_sine(tmp_path, enable_at=None)
+    assert_no_figure(run_in_process("psrr_sine", tmp_path), "rrl never rises")
+
+
+@pytest.mark.parametrize("column", ["supply", "rrl"])
+def test_psrr_sine_missing_column(tmp_path, column):
     write_sine(tmp_path)
-    drop_column(tmp_path / "psrr_sine.dat", "supply")
-    assert_no_figure(run_in_process("psrr_sine", tmp_path), "supply")
+    drop_column(tmp_path / "psrr_sine.dat", column)
+    assert_no_figure(run_in_process("psrr_sine", tmp_path), column)
 
 
 def test_psrr_sine_garbled_line(tmp_path):

@@ -16,11 +16,15 @@ if str(ROOT) not in sys.path:
 
 from measure import MeasureError  # noqa: E402
 from measure.averages import line_amplitude, period_average, window_average  # noqa: E402
-from measure.edges import rising_edges, settle_time, step_time  # noqa: E402
+from measure.edges import first_edge_after, last_rise, rising_edges, settle_time, step_time  # noqa: E402
 from measure.records import read_record  # noqa: E402
 
 PERIOD = 5e-6
 HALF_EDGE = 2.5e-9
+
+# rrl rises 1.25 periods after the first clock edge, as in the decks, and the window opens 16 periods later
+ENABLE = 2e-6 + 1.25 * PERIOD
+FIRST = 18
 FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
@@ -72,6 +76,15 @@ def steps(time, times, levels):
         corners += [at - HALF_EDGE, at + HALF_EDGE]
         values += [values[-1], level]
     return np.interp(time, corners, values[1:]) if corners else np.full_like(time, levels[0])
+
+
+def enable(time, at=ENABLE, high=3.3):
+    """rrl through the clock's 5 ns ramp, or held low without a time."""
+    return np.zeros_like(time) if at is None else steps(time, [at], [0.0, high])
+
+
+def enable_corners(at=ENABLE):
+    return [at - HALF_EDGE, at + HALF_EDGE]
 
 
 # running the command
@@ -151,6 +164,23 @@ def test_rising_edges_ignore_a_record_that_starts_high():
 def test_flat_clock_fails():
     with pytest.raises(MeasureError, match="never toggles"):
         rising_edges(np.arange(5.0), np.ones(5))
+
+
+def test_window_from_rrl():
+    rising = rising_times(30)
+    time = chop_grid(rising, rising[-1] + 1e-6, breakpoints=enable_corners())
+    enabled = last_rise(time, enable(time), 1.0)
+    assert enabled == pytest.approx(ENABLE, rel=0, abs=1e-15)
+    assert first_edge_after(rising, enabled, 16) == FIRST
+    assert first_edge_after(rising, rising[3], 16) == 19
+    assert last_rise(np.arange(5.0), np.array([0.0, 3.3, 0.0, 0.0, 3.3]), 1.0) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("level, reason", [([0.0] * 4, "never rises"), ([0.0, 0.3, 0.3, 0.0], "never rises"),
+                                           ([0.0, 3.3, 3.3, 0.0], "ends low")])
+def test_rrl_that_never_enables_fails(level, reason):
+    with pytest.raises(MeasureError, match=reason):
+        last_rise(np.arange(4.0), np.array(level), 1.0)
 
 
 def test_window_average_is_a_time_average():

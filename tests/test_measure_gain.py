@@ -1,25 +1,27 @@
 import pytest
 
-from test_measure_common import (PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, figures, garble,
-                                 rising_times, run_command, run_in_process, write_record)
+from test_measure_common import (ENABLE, FIRST, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, enable,
+                                 enable_corners, figures, garble, rising_times, run_command, run_in_process,
+                                 write_record)
 
 GAIN = 100.4
 OUTPUT_OFFSET = 0.5e-3
 DRIFT = {"gain_pos.dat": 40.0, "gain_neg.dat": -40.0}
 
 
-def write_gain(directory, gain=GAIN, dead=(), falling_clock=False):
-    rising = rising_times(48)
-    time = chop_grid(rising, rising[-1] + 3e-6)
+def write_gain(directory, gain=GAIN, dead=(), falling_clock=False, disabled=()):
+    rising = rising_times(50)
+    time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=enable_corners())
     square = chop_square(time, rising)
-    middle = (rising[15] + rising[45]) / 2
+    middle = (rising[FIRST] + rising[FIRST + 30]) / 2
     clock = 1.65 - 1.65 * square if falling_clock else 1.65 + 1.65 * square
 
     for name, level in (("gain_pos.dat", 1e-3), ("gain_neg.dat", -1e-3)):
         source = level + 0.1e-3 * square
         output = gain * level + OUTPUT_OFFSET + 15e-3 * square + DRIFT[name] * (time - middle)
         write_record(directory / name, {"time": time, "vout": 0.0 * time if name in dead else output,
-                                        "vin": source, "clk": clock})
+                                        "vin": source, "clk": clock,
+                                        "rrl": enable(time, None if name in disabled else ENABLE)})
 
 
 def test_known_answer(tmp_path):
@@ -41,7 +43,7 @@ def test_ideal(tmp_path):
 
 def test_inverted_clock_moves_the_window(tmp_path):
     write_gain(tmp_path, falling_clock=True)
-    shift = 2 * 40.0 * 0.5 * PERIOD / 2e-3
+    shift = -2 * 40.0 * 0.5 * PERIOD / 2e-3
     result = figures(run_in_process("gain", tmp_path))
     assert result["error_pct"] == pytest.approx(((GAIN + shift) / 100 - 1) * 100, abs=1e-7)
 
@@ -59,7 +61,13 @@ def test_missing_file(tmp_path, name):
     assert_no_figure(run_in_process("gain", tmp_path), name)
 
 
-@pytest.mark.parametrize("name, column", [("gain_pos.dat", "clk"), ("gain_neg.dat", "vin")])
+@pytest.mark.parametrize("name", ["gain_pos.dat", "gain_neg.dat"])
+def test_rrl_never_rises(tmp_path, name):
+    write_gain(tmp_path, disabled=(name,))
+    assert_no_figure(run_in_process("gain", tmp_path), f"{name}: rrl never rises")
+
+
+@pytest.mark.parametrize("name, column", [("gain_pos.dat", "clk"), ("gain_neg.dat", "vin"), ("gain_neg.dat", "rrl")])
 def test_missing_column(tmp_path, name, column):
     write_gain(tmp_path)
     drop_column(tmp_path / name, column)

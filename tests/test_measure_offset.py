@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from test_measure_common import (PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, figures, garble,
-                                 rising_times, run_command, run_in_process, write_record)
+from test_measure_common import (ENABLE, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, enable,
+                                 enable_corners, figures, garble, rising_times, run_command, run_in_process,
+                                 steps, write_record)
 
 GAIN = 97.0
 OFFSET = 12e-6
@@ -29,17 +30,21 @@ def expected(rising, step, offset=OFFSET, edges=None):
     return (output_offset / measured - PEDESTAL) * 1e6, HELD / measured * 1e6
 
 
-def write_offset(directory, edges=64, after=46, gain=GAIN, offset=OFFSET, falling_clock=False):
+def write_offset(directory, edges=66, after=48, gain=GAIN, offset=OFFSET, falling_clock=False, enable_at=ENABLE,
+                 early_ripple=None):
     rising = rising_times(edges)
     step = rising[after] + 1e-6
-    time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=[step - 5e-9, step + 5e-9])
+    time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=[step - 5e-9, step + 5e-9, rising[after - 10],
+                                                               *enable_corners()])
     square = chop_square(time, rising)
     middle_offset = offset_middle(rising, step)
 
     source = np.interp(time, [step - 5e-9, step + 5e-9], [PEDESTAL, PEDESTAL + 1e-3])
-    output = gain * (source + offset) + 20e-3 * square + DRIFT * (time - middle_offset)
+    ripple = steps(time, [rising[after - 10]], [early_ripple or 20e-3, 20e-3])
+    output = gain * (source + offset) + ripple * square + DRIFT * (time - middle_offset)
     clock = 1.65 - 1.65 * square if falling_clock else 1.65 + 1.65 * square
-    write_record(directory / "offset.dat", {"time": time, "vout": output, "vin": source, "clk": clock})
+    write_record(directory / "offset.dat", {"time": time, "vout": output, "vin": source, "clk": clock,
+                                            "rrl": enable(time, enable_at)})
     write_record(directory / "held.dat", {"v(ref)": [1.65, 1.5], "vout": [-0.3, HELD]})
     return rising, step
 
@@ -53,8 +58,15 @@ def test_known_answer(tmp_path):
     assert result["held_uv"] == pytest.approx(held, abs=1e-3)
     assert result["vos_uv"] == pytest.approx(11.5, abs=0.1)
 
-    # a square of 20 mV peak, the drift adding over the 29 periods between the outer half periods
-    assert result["ripple_mv"] == pytest.approx(40 + DRIFT * 29 * PERIOD * 1e3, abs=0.05)
+    # a square of 20 mV peak, the drift adding over the 9 periods between the outer half periods of the last 10
+    assert result["ripple_mv"] == pytest.approx(40 + DRIFT * 9 * PERIOD * 1e3, abs=1e-3)
+    assert result["line_200k_mv"] == pytest.approx(4 / np.pi * 20, rel=2e-3)
+
+
+def test_ripple_from_the_last_10_periods(tmp_path):
+    write_offset(tmp_path, early_ripple=60e-3)
+    result = figures(run_in_process("offset", tmp_path))
+    assert result["ripple_mv"] == pytest.approx(40 + DRIFT * 9 * PERIOD * 1e3, abs=1e-3)
     assert result["line_200k_mv"] == pytest.approx(4 / np.pi * 20, rel=2e-3)
 
 
@@ -73,7 +85,7 @@ def test_inverted_clock_moves_the_windows(tmp_path):
 
 
 def test_later_step_keeps_the_window_before_it(tmp_path):
-    rising, step = write_offset(tmp_path, edges=70, after=52)
+    rising, step = write_offset(tmp_path, edges=72, after=54)
     result = figures(run_in_process("offset", tmp_path))
     assert result["vos_uv"] == pytest.approx(expected(rising, step)[0], abs=1e-4)
 
@@ -87,17 +99,35 @@ def test_step_gain_out_of_range(tmp_path, gain):
 def test_dead_amplifier(tmp_path):
     write_offset(tmp_path)
     table = np.loadtxt(tmp_path / "offset.dat", skiprows=1)
-    write_record(tmp_path / "offset.dat", {"time": table[:, 0], "vout": 0.0, "vin": table[:, 2], "clk": table[:, 3]})
+    write_record(tmp_path / "offset.dat", {"time": table[:, 0], "vout": 0.0, "vin": table[:, 2], "clk": table[:, 3],
+                                           "rrl": table[:, 4]})
     assert_no_figure(run_in_process("offset", tmp_path))
 
 
-def test_too_few_periods_before_the_step(tmp_path):
-    write_offset(tmp_path, after=44)
-    assert_no_figure(run_in_process("offset", tmp_path), "45 needed")
+def test_too_few_periods_after_rrl(tmp_path):
+    write_offset(tmp_path, after=47)
+    assert_no_figure(run_in_process("offset", tmp_path), "29 whole periods before the step from period 18")
+
+
+def test_later_rrl_leaves_too_few_periods(tmp_path):
+    write_offset(tmp_path, enable_at=ENABLE + PERIOD)
+    assert_no_figure(run_in_process("offset", tmp_path), "16 whole periods after rrl")
+
+
+def test_ripple_periods_after_rrl(tmp_path):
+    write_offset(tmp_path)
+    result = figures(run_in_process("offset", tmp_path, "--count", "10"))
+    assert result["ripple_mv"] == pytest.approx(40 + DRIFT * 9 * PERIOD * 1e3, abs=1e-3)
+    assert_no_figure(run_in_process("offset", tmp_path, "--count", "5", "--skip", "38"), "the 10 periods")
+
+
+def test_rrl_never_rises(tmp_path):
+    write_offset(tmp_path, enable_at=None)
+    assert_no_figure(run_in_process("offset", tmp_path), "rrl never rises")
 
 
 def test_too_few_periods_after_the_step(tmp_path):
-    write_offset(tmp_path, edges=61)
+    write_offset(tmp_path, edges=64)
     assert_no_figure(run_in_process("offset", tmp_path), "after the step")
 
 
@@ -105,7 +135,7 @@ def test_no_step(tmp_path):
     rising = rising_times(64)
     time = chop_grid(rising, rising[-1] + 3e-6)
     write_record(tmp_path / "offset.dat", {"time": time, "vout": 1e-3, "vin": 0.0,
-                                           "clk": 1.65 + 1.65 * chop_square(time, rising)})
+                                           "clk": 1.65 + 1.65 * chop_square(time, rising), "rrl": enable(time)})
     write_record(tmp_path / "held.dat", {"v(ref)": [1.65], "vout": [HELD]})
     assert_no_figure(run_in_process("offset", tmp_path), "never steps")
 
@@ -119,7 +149,7 @@ def test_missing_file(tmp_path, name):
 
 
 @pytest.mark.parametrize("name, column", [("offset.dat", "vout"), ("offset.dat", "vin"), ("offset.dat", "clk"),
-                                          ("held.dat", "vout")])
+                                          ("offset.dat", "rrl"), ("held.dat", "vout")])
 def test_missing_column(tmp_path, name, column):
     write_offset(tmp_path)
     drop_column(tmp_path / name, column)

@@ -121,3 +121,24 @@ def test_garbled_output_fails(tmp_path, text, reason):
     (tmp_path / "averages.txt").write_text(text)
     with pytest.raises(MeasureError, match=reason):
         simulate.read_columns(tmp_path / "averages.txt", 2, "averages.txt")
+
+
+def test_model_averages_the_transistor_window(tmp_path, monkeypatch):
+    from model import bench, blocks
+    from test_measure_common import FIRST
+    from test_measure_main import GAIN, write_main
+
+    write_main(tmp_path)
+    runs = []
+
+    def run(parameters, vin, periods, folder):
+        runs.append(periods)
+        return simulate.Result(vin * np.arange(periods), None, None, None)
+
+    monkeypatch.setattr(blocks, "transistor_deck", lambda folder: "amplifier.sp")
+    monkeypatch.setattr(blocks, "simulate", lambda folder, deck: None)
+    monkeypatch.setattr(simulate, "run", run)
+    model_gain, transistor_gain = bench.compare(tmp_path, TYPICAL)
+    assert runs == [FIRST + 30]
+    assert model_gain == pytest.approx(FIRST + 14.5)
+    assert transistor_gain == pytest.approx(GAIN, rel=1e-7)

@@ -16,6 +16,7 @@ xchfold f1 f2 s1 s2 clk vdd 0 chopper
 xchload m1 m2 t1 t2 clk vdd 0 chopper
 xstage ga gb f1 f2 s1 s2 m1 m2 t1 t2 c1 c1n gp gn vbp vbn vcp vcn vdd 0 input_stage
 xcontrol gp gn c1 c1n vbp vbn vdd 0 class_ab_control
+xripple ref ref f1 f2 gp gn clk 0 vbp vbn vcn vdd 0 ripple_loop
 vgp gp 0 dc {vgp} ac 0
 vgn gn 0 dc {vgn} ac 0
 

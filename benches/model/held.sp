@@ -9,8 +9,9 @@ vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
 rsrc ref inp 1k
 vclk clk 0 {clkhold}
+vrrl rrl 0 0
 
-xdut inp ref out clk vdd 0 firmchop
+xdut inp ref out clk rrl vdd 0 firmchop
 
 rload out ref 10k
 cload out ref 50p

@@ -6,11 +6,13 @@ and thermopiles on IHP SG13G2 with sg13_hv devices, from 3.0 to 3.6 V and -40 to
 input chopper modulates the signal ahead of a PMOS-input folded cascode, and a fold chopper at
 the low-impedance folding nodes, together with a load chopper across the PMOS cascode mirror,
 returns it to DC before the second stage, so the offset and 1/f noise of the first stage move
-to the 200 kHz chopping frequency.
+to the 200 kHz chopping frequency. A ripple-reduction loop senses the chop ripple that the first
+stage's held offset leaves at the output, demodulates it, and feeds back a current into the
+folding nodes that cancels the offset before it is modulated. The pin rrl enables it.
 
 The core, the chopper and the input stage, is drawn in klayout.db with the kit's PCells and
-simulated from its extraction. The class-AB control, output stage, bias and divider stay
-schematic. A real-number SystemVerilog model takes its parameters from block simulations at each
+simulated from its extraction. The class-AB control, output stage, bias, divider and ripple
+loop stay schematic. A real-number SystemVerilog model takes its parameters from block simulations at each
 corner and carries the long records. The datasheet, doc/datasheet.rst, describes the IP for its
 users and holds every figure with the run that made it.
 
@@ -31,6 +33,10 @@ users and holds every figure with the run that made it.
          |                                  gp, gn --> [output stage] --> out
          |                                        Miller caps from out to gp and gn
   out ---+-- 99 kOhm --- fb --- 1 kOhm --- ref (mid-supply)        [divider]
+
+  out, ref --> 4 pF each --> [chopper sense] --> integrator, vi --> Gm4 --> f1, f2
+                                  clk, rrl       [ripple loop: reset on rrl low, bias down,
+                                                  clock lost or output clipped]
 ```
 
 ## Results
@@ -86,17 +92,22 @@ doc/design_review.rst, and the failures met on the way in doc/design_notes.rst.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| firmchop | inp ref out clk vdd vss | opamp with the divider, the delivered IP |
-| opamp | inp inn out clk vdd vss | the amplifier alone |
+| firmchop | inp ref out clk rrl vdd vss | opamp with the divider, the delivered IP |
+| opamp | inp inn out ref clk rrl vdd vss | the amplifier alone |
 | chopper | a b ya yb ck vdd vss | ck high: a to ya, b to yb; ck low: crossed; own clock driver |
 | input_stage | ga gb f1 f2 s1 s2 m1 m2 t1 t2 c1 c1n gp gn vbp vbn vcp vcn vdd vss | pair, tail, sinks, cascodes, mirror |
 | class_ab_control | gp gn c1 c1n vbp vbn vdd vss | floating class-AB pair, its reference stacks and its copy |
 | output_stage | gp gn out vdd vss | output devices and Miller capacitors on cap_cmim |
 | bias | vbp vbn vcp vcn vdd vss | constant-gm beta multiplier, start-up, cascode references |
 | divider | out fb ref vss | 20 identical rppd units, 99 kOhm over 1 kOhm |
+| ripple_loop | out ref f1 f2 gp gn clk rrl vbp vbn vcn vdd vss | sense capacitors, sense chopper, integrator, Gm4, reset on rrl, bias, clock loss and clipping |
 
 clk is a vdd-level CMOS clock of exactly 50% duty at 200 kHz. ref is a mid-supply reference
-that the application provides, and the benches load out with 10 kOhm and 50 pF to it.
+that the application provides, and the benches load out with 10 kOhm and 50 pF to it. rrl is a
+vdd-level CMOS input, high to run the ripple loop. Benches that run the clock hold rrl low
+through the operating point and the first period, raise it at 1.25 periods through 100 Ohm with
+a 5 ns edge, and average from 16 periods later. Benches that hold the clock hold rrl low, and
+the start-up bench ties it to vdd.
 
 ## Use
 
