@@ -28,7 +28,13 @@ xio6 o5 dn o6 vss sg13_hv_nmos w=4u l=10u
 xio7 o6 dn o7 vss sg13_hv_nmos w=4u l=10u
 xio8 o7 dn vss vss sg13_hv_nmos w=4u l=10u
 xcia vi ia cap_cmim w=81.6u l=81.6u                      ; 10 pF
-xcib ref ib cap_cmim w=81.6u l=81.6u                    ; 10 pF, ib to the balance point
+xcib ref ib cap_cmim w=81.6u l=81.6u                     ; 10 pF, ib to the balance point
+
+* Nothing else holds the inputs' common mode while the loop runs, and junction leakage of
+* about 0.1 nA at 125 C would walk ib out of the pair's range within tens of ms. The two
+* diodes hold it within about 0.2 V of ref and are open near zero volts.
+xkeepa ref ref ib ib sg13_hv_pmos w=1u l=1u
+xkeepb ib ib ref ref sg13_hv_pmos w=1u l=1u
 
 * gm4, drains ahead of the fold chopper
 xgtail gtail vbp vdd vdd sg13_hv_pmos w=5u l=4u          ; 1.5 uA, twice the largest correction
@@ -67,7 +73,7 @@ xdsense dead vbn vss vss sg13_hv_nmos w=10u l=1u         ; far above the pull-up
 xnlive live dead vss vss sg13_hv_nmos w=1u l=0.6u
 xplive live dead vdd vdd sg13_hv_pmos w=3u l=0.5u
 
-* output clipped: gp near vss or gn near vdd, held about four periods after it ends
+* output clipped: gp near vss or gn near vdd
 xchsrc cliph vbp vdd vdd sg13_hv_pmos w=1u l=4u          ; 0.3 uA
 xchdet cliph gp vss vss sg13_hv_nmos w=1u l=1u
 xclsnk okl vbn vss vss sg13_hv_nmos w=2.75u l=10u        ; 0.3 uA
@@ -85,15 +91,17 @@ xplostb lostb lossb vdd vdd sg13_hv_pmos w=3u l=0.5u
 xnclipl clipl okl vss vss sg13_hv_nmos w=1u l=0.6u
 xpclipl clipl okl vdd vdd sg13_hv_pmos w=3u l=0.5u
 
-* The reset outlasts the clipping, because the output still slews back from the rail when
-* gp and gn return, and the sense capacitor would carry that swing into the integrator.
+* The reset outlasts the clipping and the bias start, because the output still slews towards
+* its value after either, and the sense capacitor would carry that swing into the integrator.
 xncl1 nclip cliph vss vss sg13_hv_nmos w=1u l=0.6u
 xncl2 nclip clipl vss vss sg13_hv_nmos w=1u l=0.6u
+xncl3 nclip dead vss vss sg13_hv_nmos w=1u l=0.6u
 xpcl1 ncl1 cliph vdd vdd sg13_hv_pmos w=3u l=0.5u
-xpcl2 nclip clipl ncl1 vdd sg13_hv_pmos w=3u l=0.5u
+xpcl2 ncl2 clipl ncl1 vdd sg13_hv_pmos w=3u l=0.5u
+xpcl3 nclip dead ncl2 vdd sg13_hv_pmos w=3u l=0.5u
 xhset clipx nclip vdd vdd sg13_hv_pmos w=1u l=0.5u
 xhsnk clipx vbn vss vss sg13_hv_nmos w=0.3u l=10u        ; about 40 nA
-xchold clipx vss cap_cmim w=14.1u l=14.1u                ; 0.3 pF, releases about 20 us after the clipping
+xchold clipx vss cap_cmim w=14.1u l=14.1u                ; 0.3 pF, releases about 20 us later
 
 * rst = or of the flags
 * A three-input and a two-input nor and a nand, not one wide nor: a six-high PMOS stack

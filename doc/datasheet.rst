@@ -119,9 +119,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The rows below are the specification's. Every figure comes from ``signoff run
-signoff/firmchop.toml``, with the chopper and the input stage simulated from their C-only
-extraction and the class-AB control, output stage, bias and divider as schematics. signoff
+The rows below are the specification's, followed by five rows of the project's own for the
+ripple loop. Every figure comes from ``signoff run signoff/firmchop.toml``, with the chopper and
+the input stage simulated from their C-only extraction and the class-AB control, output stage,
+bias, divider and ripple loop as schematics. The benches that run the clock raise rrl after the
+first period, and those that hold it keep rrl low. signoff
 calls such a run "on the schematic" because not every block is drawn. The noise row is an
 estimate from ``.noise`` of the amplifier with the clock held in one phase, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
@@ -136,7 +138,8 @@ These figures come from ``make characterise``, which runs the benches of
 ``review/characterise.toml`` once at each of the five corners on transistors, with the chopper and
 the input stage extracted. Every transient bench is the standard one (1 kOhm source at mid-supply,
 the clock through 100 Ohm with 5 ns edges, 10 kOhm and 50 pF to ref) and averages over 30 whole
-chop periods after 15.
+chop periods after 15. These figures were made before the ripple loop was added, with no rrl,
+and were not repeated with it.
 
 .. include:: generated/characterisation.rst
 
@@ -181,13 +184,48 @@ Output ripple
 -------------
 
 The held offset of the input pair, the sinks and the mirror reaches the output as a triangle at
-200 kHz, because the Miller integrator ramps up and down with it in alternate half periods. Its
-amplitude follows the held offset, not the small residual offset, so it is given per millivolt
-of held offset and for the largest held offset of the 50 offset samples. ``make ripple`` runs
-the real-number model over 1000 chop periods with the parameters of each corner from the last
-sign-off run, and compares it with the transistor transient of one offset sample at tt. The
-offset bench prints each sample's own ripple on transistors, and the largest at each corner is in
-the table of supply current and held offset above.
+200 kHz, because the Miller integrator ramps up and down with it in alternate half periods. With
+rrl low its amplitude follows the held offset, 24 to 39 mV peak to peak per millivolt of it. The
+ripple loop senses the triangle through 4 pF from out, demodulates it with a fourth chopper,
+integrates it on 10 pF and feeds a correcting current into the folding nodes through Gm4, ahead
+of the fold chopper, so it cancels the held offset before it is modulated. The loop's unity-gain
+frequency lies between 6.5 and 10.8 kHz over the corners, and it settles in about 16 periods.
+With rrl high the ripple that remains follows the integrator's own offset and the sense
+chopper's charge mismatch, 2 Vos_int + dQ / Csense, and no longer the held offset.
+
+The table gives the largest ripple of 10 draws at each corner with rrl low and with rrl high,
+from ``make review-states`` on the schematics, in which each draw runs 31 periods with rrl low
+and 26 with it high. The ripple with rrl high in the electrical characteristics comes from the
+sign-off run, 16 periods later in each draw and with the core extracted.
+
+.. list-table:: Output ripple, largest of 10 draws, mV peak to peak, schematics
+   :header-rows: 1
+
+   * - Corner
+     - rrl low
+     - rrl high
+   * - tt
+     - 35.56 (draw 1)
+     - 0.73 (draw 8)
+   * - ss_cold
+     - 29.35 (draw 1)
+     - 0.85 (draw 8)
+   * - ss_hot
+     - 27.96 (draw 1)
+     - 1.05 (draw 8)
+   * - ff_cold
+     - 45.46 (draw 1)
+     - 0.70 (draw 5)
+   * - ff_hot
+     - 42.98 (draw 1)
+     - 0.66 (draw 8)
+
+.. include:: generated/ripple_loop.rst
+   :start-line: 5
+
+``make ripple`` runs the real-number model over 1000 chop periods with the parameters of each
+corner from the last sign-off run. The model carries no ripple loop yet, so its figures hold for
+rrl low only.
 
 .. include:: generated/ripple.rst
 
@@ -226,8 +264,9 @@ Typical curves
 
 .. figure:: ripple.png
 
-   Output ripple at tt for the largest held offset among the tt samples, transistors with the
-   extracted core (offset bench) against the real-number model (``make ripple``).
+   Output at tt for the draw with the largest ripple with rrl low, four periods before rrl rises
+   and four periods at the end of the run, transistors on the schematics (``make
+   review-states``).
 
 .. include:: generated/spectra.rst
 
@@ -282,11 +321,14 @@ Ripple loop
    high.
 
 Ripple filtering
-   The output carries the chop ripple at 200 kHz, up to 55 mV peak to peak for the largest held
-   offset of the samples (54.5 mV on transistors, ff_hot sample 5). An ADC whose decimation
-   filter averages over whole chop periods (a sinc filter with a notch at 200 kHz) removes it.
-   Otherwise a first-order RC filter at 2 kHz reduces it by 40 dB. Sampling the output at a fixed phase of the clock turns the ripple into
-   an offset of up to half its peak to peak, so it must be avoided.
+   With rrl high the output carries at most about 1 mV of chop ripple at 200 kHz. With rrl low it
+   carries up to 55 mV peak to peak for the largest held offset of the draws (54.5 mV on
+   transistors before the loop was added, ff_hot, draw 5). An ADC whose decimation filter
+   averages over whole chop periods (a sinc filter with a notch at 200 kHz) removes either.
+   Otherwise a first-order RC filter at 2 kHz reduces it by 40 dB. Sampling the output at a fixed
+   phase of the clock turns the ripple into an offset of up to half its peak to peak, so it must
+   be avoided. A fast output step of about 100 mV, from the input or from ref, disturbs the loop
+   and leaves 10 to 13 mV of ripple that decays within about 220 us (design review, D5).
 
 Layout
 ------

@@ -282,3 +282,25 @@ Loop too fast at the fast corners
 The envelope runs of D6 gave fu of 14.5 kHz at ff_cold and 13.5 kHz at ff_hot, above 12 kHz, with
 Gm4 at 1.2 um by 2 um. The fast corners have the smallest cap_cmim, and fu goes as Csense over
 Cc Cint. Gm4 is now 3.6 um long, which cuts its gm by about a quarter.
+
+Integrator inputs with no dc path
+---------------------------------
+
+While the loop runs, only capacitors and gates hold the integrator's inputs, so their common
+mode follows the leakage of the junctions on ib. In the overdrive and ref step runs of D5 ib
+moved 6 to 11 mV/ms at ss_hot and ff_hot, about 0.1 to 0.2 nA on 16 pF, which would take the
+input pair out of its range within tens of milliseconds. Two diode-connected PMOS devices in
+anti-parallel now join ib to ref. At ff_hot they carry 0.2 nA at 0.1 V and 1.1 nA at 0.2 V, at
+ss_hot 0.05 and 0.23 nA, so the common mode settles within about 0.15 V of ref, and near zero
+volts they are open for the loop's 10 kHz. Their hold has not been run over the tens of
+milliseconds that the walk would take.
+
+Ripple loop released before the output settled after power-up
+-------------------------------------------------------------
+
+The start-up run of D4 showed the reset letting go at the first falling clock edge after the
+bias started, 1.5 us after the ramp, while the output was still 140 mV short of its target. The
+sense capacitor carried the rest of the output's rise into the integrator, and vi swung to 0.26
+to 0.32 V before it returned in 60 to 100 us. The bias detector now charges the clip flags' hold
+node as well, so the reset lets go 20 us (tt) to 38 us (ss_cold) after the ramp, and vi moves at
+most 6.3 mV.

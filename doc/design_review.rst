@@ -4,13 +4,17 @@ Design review
 The faults R1 to R7 were found in the plan before any design work, with a failing case worked
 by hand against the specification, the kit's model files and the sign-off command. Each has a
 fix that the plan carries and a test or run that covers it. The rows L1 and L2 cover the drawn
-core, M1 the real-number model, and S1 the stretch row. The runs are ``make review-r1``, ``make review-r2``, ``make
-review-r6``, ``make review-r7``, ``make review-stress``, ``make review-fault_model``, ``make
-review-mismatch`` and ``make review-stretch``
+core, M1 the real-number model, S1 the stretch row, and D4 to D7 the ripple-reduction loop, whose
+plan was reviewed the same way before it was built. The runs are ``make review-r1``, ``make
+review-r2``, ``make review-r6``, ``make review-r7``, ``make review-stress``, ``make
+review-fault_model``, ``make review-mismatch``, ``make review-stretch``, ``make review-d4``,
+``make review-d5``, ``make review-d6``, ``make review-d7`` and ``make review-states``
 (``review/runs.py`` on ``review/review.toml``, schematics), ``make crossings`` (on the extracted
 core), ``make ripple`` (the model), the pytest suite, ``signoff run signoff/firmchop.toml`` and
-``signoff run signoff/core.toml``, all on 2026-12-23. The review runs of R1, R2, R5 and R7 probe
-devices by their schematic names, so they run on the schematics.
+``signoff run signoff/core.toml``, all on 2026-12-23 and 2026-12-24. The review runs of R1, R2,
+R5, R7 and D4 to D7 probe devices by their schematic names, so they run on the schematics.
+The runs of R1, R2, R5, M1, S1, L1 and L2 and the loop-gain section were made before the ripple
+loop was added and were not repeated with it. R4, R6 and R7 say what changed with it.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +111,9 @@ devices by their schematic names, so they run on the schematics.
      - Met. 20.4 nV/rtHz at ss_hot on the schematics and 20.5 nV/rtHz on the extracted core
        (limit 22), gm1 304 uS there. Sinks 12.2, input pair 12.1, input chopper 7.2 (8 um
        switches, 3.6 with the earlier 32 um), mirror 6.8, divider 4.9 nV/rtHz, the rest under 1.
+       With the ripple loop in reset, as in the noise bench, the loop adds 1.55 nV/rtHz, almost
+       all from the Gm4 pair, for a total of 20.43 nV/rtHz on the schematics, 0.06 nV/rtHz more
+       than without it and within the 5 nV/rtHz in root sum of squares that the loop may add.
    * - M1
      - One unit dropped from the divider's series string, with its neighbour rewired to fb, gives
        a gain of 91. The model would hide it if its gain were a typed-in 100.
@@ -169,7 +176,92 @@ devices by their schematic names, so they run on the schematics.
        signoff/core.toml``.
      - Met. The fault fails lvs (8 PMOS in the layout against 7 in the schematic) and ``signoff``
        counts it as caught. DRC stays clean with it.
+   * - D4
+     - Every bench that runs the clock solves its operating point with the clock static, where the
+       integrator has no dc solution and sits at a rail. Gm4 then starts saturated and needs 19
+       to 48 periods to return, inside the averaging window. At power-up the sense capacitors
+       must move 3.3 pC as out follows ref.
+     - high
+     - rrl low through every operating point and the first period, raised at 1.25 periods, and
+       every averaging window 16 periods later. The integrator held in reset while the bias is
+       down, and the clock-loss detectors preset to "lost" with it.
+     - ``make review-d4``: the start-up bench with rrl tied to vdd on the schematics at the five
+       corners, and a review copy that records vi and rst (tt, ss_cold, ss_hot). The row
+       startup in ``signoff run signoff/firmchop.toml``, whose bench ties rrl to vdd. held_uv
+       with rrl low.
+     - Met. settle_us is 39.0 us at tt, 49.0 us at ss_cold, 44.0 us at ss_hot and 34.0 us at
+       ff_cold and ff_hot, against 100 us (ss_cold from ``make review-d4``, the others from the
+       sign-off run). vi sits within 6.2 mV of ref at the end of the ramp. The reset first let
+       go at the first falling clock edge after the bias started, 1.5 us after the ramp, while
+       the output was still 140 mV short of its target, and vi swung up to 0.26 to 0.32 V. The
+       bias detector now charges the same hold node as the clip flags, so the reset lets go 20 us
+       (tt) and 38 us (ss_cold) after the ramp, and vi moves at most 6.3 mV.
+   * - D5
+     - With the clock stopped, leakage walks vi out of Gm4's range and leaves about 4.8 mV at the
+       input. With the output clipped, the integrator's own offset walks vi off within 0.2 to
+       0.7 ms, and the release gives 19 to 48 periods of 68 to 172 mV of ripple. A fast ref step
+       puts charge on one sense capacitor only.
+     - medium
+     - A clock-loss detector that resets the integrator after about four missing periods, preset
+       to "lost" while the bias is down. Reset while the output clips, held about 20 us after the
+       clipping ends. The second sense capacitor on ref.
+     - ``make review-d5`` on the schematics: the clock held low for 20 periods and restarted
+       (tt, ss_cold), a 0.5 ms overdrive of 50 mV and its release (tt, ff_cold), a 100 mV step of
+       ref and the source in 100 ns (tt, ss_hot). The row stopped_clock in ``signoff run
+       signoff/firmchop.toml``.
+     - Met for the clock and the overdrive, partly met for the ref step. The reset comes 3.7
+       periods after the last clock edge at tt and 4.3 at ss_cold, vi moves 0.6 and 0.8 mV before
+       it, and after the restart the ripple is back at its own 0.22 and 0.13 mV within 40 us,
+       with the output's period averages within 0.03 mV of 100 mV. The reset holds for the whole
+       overdrive, vi stays within 0.015 mV of ref, and it releases 24 us (tt) and 32 us (ff_cold)
+       after the input returns. The ripple after the release peaks at 51 and 65 mV, as large as
+       with the loop off (65 mV at ff_cold), settles in 119 and 54 us, and leaves vi within
+       6.5 mV of where it was. Before the hold the release came 1.4 to 4.2 us after the input
+       returned and the ripple reached 110 mV at ff_cold. The ref step needs no reset and the
+       output settles as without the loop, within 1 mV in 34 us (tt) and 44 us (ss_hot), but
+       the output's own dip of 87 mV below ref reaches only the sense capacitor on out, kicks vi
+       by 35 mV and leaves 13.4 (tt) and 10.5 mV (ss_hot) of ripple that settles in 134 and
+       219 us, against 1.6 mV with the loop off. Any fast output step of that size does the
+       same, and the datasheet says so.
+   * - D6
+     - gm4 of 17 uS with 2 pF and 10 pF gives fu of 22.5 kHz, a correction of 0.7 to 0.9 a
+       period, and settling that does not fit the window. The held path is negative in both
+       phases and about as strong as the main loop.
+     - medium
+     - Csense 4 pF, Cint 10 pF and a Gm4 of about 2.9 uS, so fu is at most 12 kHz at every
+       corner. Every bench that holds the clock holds rrl low. In reset vi and ref are tied
+       together, so that Gm4's gates move alike and the held path carries nothing.
+     - ``make review-d6``: a test copy of the cells with 0.3 uA from f1 to vss (about 1 mV of
+       held offset), rrl at 1.25 periods, the decay of the period ripple fitted at every corner.
+       The rows ripple_settle and step_overshoot at every corner.
+     - Met. fu is 8.4 kHz at tt, 7.0 (ss_cold), 6.5 (ss_hot), 10.8 (ff_cold) and 9.9 kHz
+       (ff_hot), from a ripple ratio of 0.77 a period at tt, 0.82 at ss_hot and 0.71 at
+       ff_cold. The envelope falls from 27.6 mV to within 10% of its final 0.06 to 0.46 mV in 104
+       (ff_cold) to 204 us (ss_hot). With Gm4 2 um long, fu was 14.5 kHz at ff_cold and 13.5 kHz
+       at ff_hot (doc/design_notes.rst).
 
+   * - D7
+     - With the loop the residual ripple is 2 Vos_int + dQ / Csense and does not follow the held
+       offset, so a nominal model predicts no ripple while a draw with 0.3 mV of integrator offset
+       shows 0.6 mV, and the draw with the largest held offset is not the one with the largest
+       ripple.
+     - medium
+     - The integrator pair at 1600 um2 a side and its mirror as stacks of eight, for about
+       0.14 mV of Vos_int sigma. Csense of 4 pF, so dQ / Csense stays small. The model's part
+       of the fix comes with the model's ripple loop.
+     - ``make review-d7`` on the schematics, ten draws at tt and at ss_hot: Vos_int from an
+       operating point of a test copy in which reset leaves vi free (a follower), the open-loop
+       drift of vi per period from a copy whose out-side sense capacitor returns to ref, and the
+       ripple of the same draws from the offset bench. Each copy changes one node, and the held
+       output of every draw matches the plain cells to every printed digit, so the draws are the
+       same.
+     - Met on transistors, model part pending. Vos_int has a sigma of about 0.14 mV and dQ stays
+       within 0.25 fC. The largest prediction, |2 Vos_int + dQ / Csense|, is draw 8 at both
+       corners, 0.59 mV at tt and 0.88 mV at ss_hot, and its ripple with the loop running is
+       0.73 and 1.05 mV, the largest of the ten draws in both cases. Every draw lies 0.03 to
+       0.25 mV above its prediction, about the chop spikes that the loop does not remove. The
+       slope of the open-loop figure against Vos_int is 2.06 at tt and 2.03 at ss_hot, 2 as
+       expected. The model carries no ripple loop yet (signoff/pending).
 
 Corner crossings
 ----------------

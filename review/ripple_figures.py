@@ -1,7 +1,5 @@
 """Figures of the ripple loop's review decks: python3 review/ripple_figures.py startup_state|drift|states."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -15,6 +13,8 @@ from measure.averages import period_averages, window  # noqa: E402
 from measure.edges import first_edge_after, last_rise, rising_edges, settle_time  # noqa: E402
 from measure.interpolation import crossing  # noqa: E402
 from measure.records import read_record  # noqa: E402
+
+import ripple_runs  # noqa: E402
 
 RAMP_TOLERANCE = 1e-3
 ENABLE_SWING = 1.0
@@ -110,26 +110,9 @@ def states(directory):
     return [("ripple_low_mv", low * 1e3), ("ripple_high_mv", high * 1e3)]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("deck", choices=("startup_state", "drift", "states"))
-    deck = parser.parse_args().deck
-    try:
-        directory = os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        with np.errstate(all="raise"):
-            figures = globals()[deck](directory)
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
-    except (MeasureError, ValueError, IndexError, FloatingPointError) as error:
-        print(f"ripple_figures {deck}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {float(value):.10g}")
-    return 0
+def main(argv):
+    return ripple_runs.main(argv, {"startup_state": startup_state, "drift": drift, "states": states}, "ripple_figures")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

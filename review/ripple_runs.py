@@ -349,21 +349,21 @@ def envelope(directory):
 RUNS = {"clock": clock, "overdrive": overdrive, "ref_step": ref_step, "envelope": envelope}
 
 
-def main(argv):
+def main(argv, runs=RUNS, name="ripple_runs"):
     try:
-        if len(argv) != 1 or argv[0] not in RUNS:
-            raise MeasureError(f"one of {' '.join(RUNS)} expected")
+        if len(argv) != 1 or argv[0] not in runs:
+            raise MeasureError(f"one of {' '.join(runs)} expected")
         directory = os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise MeasureError("SIGNOFF_DIR is not set")
         with np.errstate(all="raise"):
-            figures = RUNS[argv[0]](directory)
+            figures = runs[argv[0]](directory)
         for figure, value in figures:
             if not np.isfinite(value):
                 raise MeasureError(f"{figure} is not finite")
     except Exception as error:
         reason = str(error) if isinstance(error, MeasureError) else f"{type(error).__name__}: {error}"
-        print(f"ripple_runs {' '.join(argv)}: {' '.join(reason.split())}", file=sys.stderr)
+        print(f"{name} {' '.join(argv)}: {' '.join(reason.split())}", file=sys.stderr)
         return 1
 
     for figure, value in figures:

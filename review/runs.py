@@ -559,6 +559,30 @@ def states(corners):
         np.savetxt(kept, np.column_stack([record.column("time"), record.column("vout")]), header="time vout",
                    comments="", fmt="%.9e")
         print(f"{corner}  record of sample {low + 1}: {kept.relative_to(ROOT)}")
+        if corner == "tt":
+            states_picture(kept, low + 1)
+
+
+def states_picture(path, sample, period=5e-6):
+    """Output at tt over four periods with the loop off and four with it on, for the datasheet."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    record = read_record(path.parent, path.name, ["time", "vout"])
+    time, output = record.column("time"), record.column("vout")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for first, label in ((26, "rrl low"), (53, "rrl high")):
+        shown = (time >= first * period) & (time <= (first + 4) * period)
+        axes.plot((time[shown] - first * period) * 1e6, (output[shown] - np.mean(output[shown])) * 1e3, label=label)
+    axes.set_xlabel("time from a rising clock edge (us)")
+    axes.set_ylabel("output minus its mean (mV)")
+    axes.set_title(f"Output ripple at tt, draw {sample}, input at ref")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/ripple.png")
+    plt.close(figure)
 
 
 if __name__ == "__main__":
