@@ -195,8 +195,10 @@ chopper's charge mismatch, 2 Vos_int + dQ / Csense, and no longer the held offse
 
 The table gives the largest ripple of 10 draws at each corner with rrl low and with rrl high,
 from ``make review-states`` on the schematics, in which each draw runs 31 periods with rrl low
-and 26 with it high. The ripple with rrl high in the electrical characteristics comes from the
-sign-off run, 16 periods later in each draw and with the core extracted.
+and 26 with it high. These runs used Gm4 2 um long, before the common-mode diodes and the reset
+hold, none of which changes the integrator's offset or the sense chopper's charge. The ripple
+with rrl high in the electrical characteristics comes from the sign-off run, 16 periods later in
+each draw and with the core extracted.
 
 .. list-table:: Output ripple, largest of 10 draws, mV peak to peak, schematics
    :header-rows: 1
@@ -303,8 +305,10 @@ Bridge connection
 Clock
    The clock must be a vdd-level CMOS clock of 200 kHz with 50% duty. A duty error d leaves 2d
    times the held offset as residual offset, so 1 ns of duty error with a 1.5 mV held offset
-   gives 0.6 uV. A clock that stops leaves the held offset of up to 1.5 mV at the input, and the
-   ripple loop resets itself after about four missing periods (see Ripple loop). The clock runs
+   gives 0.6 uV. A clock that stops leaves the held offset at the input, whether rrl is high or
+   low, because the ripple loop resets itself after about four missing periods (see Ripple
+   loop). Row stopped_clock gives it with rrl high as at most 1.50 mV over 10 draws at each of
+   five corners (-1497 uV at ff_hot, draw 5). The clock runs
    while the supply ramps up, and the output settles within 100 us of the ramp's end.
 
 Ripple loop
@@ -322,8 +326,8 @@ Ripple loop
 
 Ripple filtering
    With rrl high the output carries at most about 1 mV of chop ripple at 200 kHz. With rrl low it
-   carries up to 55 mV peak to peak for the largest held offset of the draws (54.5 mV on
-   transistors before the loop was added, ff_hot, draw 5). An ADC whose decimation filter
+   carries up to 56 mV peak to peak for the largest held offset of the draws (55.8 mV from the
+   model for -1497 uV, ff_hot, draw 5). An ADC whose decimation filter
    averages over whole chop periods (a sinc filter with a notch at 200 kHz) removes either.
    Otherwise a first-order RC filter at 2 kHz reduces it by 40 dB. Sampling the output at a fixed
    phase of the clock turns the ripple into an offset of up to half its peak to peak, so it must
@@ -367,9 +371,8 @@ Exceptions
   drivers see 3.66 V, the load switches 3.62 V and the output devices 3.39 V of gate drive and
   3.57 V across them (``make review-stress``). Every device keeps the lengths at which the kit
   states its rating, 0.6 um for NMOS and 0.5 um for PMOS.
-* The supply current is bounded at tt only. It reaches 268.2 uA at ff_hot and 268.2 uA at the
-  crossing of slow transistors with fast passives at 125 C, so a supply budget for the hot end
-  must allow about 270 uA.
+* The supply current is bounded at tt only. With the ripple loop it reaches 277.5 uA at ff_hot
+  (268.2 uA before the loop), so a supply budget for the hot end must allow about 280 uA.
 * Above 2 MHz the loop gain of the loop bench rises again, to -12 dB at 100 MHz, because the
   amplifier's input capacitance loads the injection point at fb. With the loop broken behind an
   ideal buffer at fb (``signoff sim review/review.toml loop_buffered --corner tt --schematic``)

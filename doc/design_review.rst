@@ -101,7 +101,13 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        time and 75 CPU min on 8 cores (at commit 1fef02b, with the earlier 32 um chopper
        switches). The extraction with one device a finger took 3.6 times the CPU time of the
        schematic on the main bench, which would have put CI past 30 minutes
-       (doc/design_notes.rst).
+       (doc/design_notes.rst). The ripple loop adds 101 devices to the 170 of the amplifier and
+       its divider, and each time step costs about 1.6 times as much. An offset sample now takes
+       about 135 CPU s. With the loop, its three new benches and its fault, ``.ci/run`` in a
+       fresh clone with an empty HOME took 29 min 16 s of wall time and 199 CPU min on 8 cores
+       (at commit 3a84e87), with the pytest suite and the two sign-off configurations run side
+       by side. The sign-off run of the amplifier alone took 21 min 21 s for its rows and
+       7 min 48 s for its three faults. That is at the 30 minute budget, with no margin left.
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.
@@ -215,7 +221,7 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        with the output's period averages within 0.03 mV of 100 mV. The reset holds for the whole
        overdrive, vi stays within 0.015 mV of ref, and it releases 24 us (tt) and 32 us (ff_cold)
        after the input returns. The ripple after the release peaks at 51 and 65 mV, as large as
-       with the loop off (65 mV at ff_cold), settles in 119 and 54 us, and leaves vi within
+       with the loop off (65 mV at ff_cold), settles in 114 and 54 us, and leaves vi within
        6.5 mV of where it was. Before the hold the release came 1.4 to 4.2 us after the input
        returned and the ripple reached 110 mV at ff_cold. The ref step needs no reset and the
        output settles as without the loop, within 1 mV in 34 us (tt) and 44 us (ss_hot), but
@@ -233,12 +239,17 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        together, so that Gm4's gates move alike and the held path carries nothing.
      - ``make review-d6``: a test copy of the cells with 0.3 uA from f1 to vss (about 1 mV of
        held offset), rrl at 1.25 periods, the decay of the period ripple fitted at every corner.
-       The rows ripple_settle and step_overshoot at every corner.
+       The rows ripple_settle and step_overshoot at every corner, and the planted fault
+       ``tests/faults/sense_chopper_swapped.patch``, which swaps the sense chopper's outputs so
+       that the loop's sign is inverted.
      - Met. fu is 8.4 kHz at tt, 7.0 (ss_cold), 6.5 (ss_hot), 10.8 (ff_cold) and 9.9 kHz
        (ff_hot), from a ripple ratio of 0.77 a period at tt, 0.82 at ss_hot and 0.71 at
        ff_cold. The envelope falls from 27.6 mV to within 10% of its final 0.06 to 0.46 mV in 104
        (ff_cold) to 204 us (ss_hot). With Gm4 2 um long, fu was 14.5 kHz at ff_cold and 13.5 kHz
-       at ff_hot (doc/design_notes.rst).
+       at ff_hot (doc/design_notes.rst). In the sign-off run ripple_settle is 28.8 to 48.8 us and
+       the overshoot at most 0.0003%. With the planted fault the ripple runs away and ends at 84
+       to 222 mV, so ripple_settle prints its lower bound of 234.75 us at every corner, and
+       ``signoff`` counts the fault as caught.
 
    * - D7
      - With the loop the residual ripple is 2 Vos_int + dQ / Csense and does not follow the held
@@ -261,7 +272,9 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        0.73 and 1.05 mV, the largest of the ten draws in both cases. Every draw lies 0.03 to
        0.25 mV above its prediction, about the chop spikes that the loop does not remove. The
        slope of the open-loop figure against Vos_int is 2.06 at tt and 2.03 at ss_hot, 2 as
-       expected. The model carries no ripple loop yet (signoff/pending).
+       expected. The model carries no ripple loop yet (signoff/pending). These runs used Gm4 2 um
+       long, before the common-mode diodes and the reset hold, which change neither Vos_int nor
+       dQ.
 
 Corner crossings
 ----------------
@@ -269,8 +282,10 @@ Corner crossings
 The specification's ranges allow corners beyond the five of the sign-off run: fast and hot at
 low supply, and passives that are fast while the transistors are slow, or slow while they are
 fast. ``make crossings`` runs every bench of a block's row once at each of them on the extracted
-core (``review/crossings.toml``), with two fixed-seed mismatch samples for the offset and the
-swing at 3.0 V. No crossing stopped a block or missed a row, so none needed a change.
+core (``review/crossings.toml``), the ripple loop's benches among them, with two fixed-seed
+draws for the offset, the ripple and the stopped clock and the swing at 3.0 V. It ran on
+2026-12-24 with the cells of the sign-off run in the README. No crossing stopped a block or
+missed a row, so none needed a change.
 
 .. list-table::
    :header-rows: 1
@@ -283,63 +298,87 @@ swing at 3.0 V. No crossing stopped a block or missed a row, so none needed a ch
      - Swing high, low at 3.0 V (mV)
      - Noise (nV/rtHz)
      - Start-up (us)
-     - Offset, 2 samples (uV)
+     - Offset, 2 draws (uV)
+     - Ripple, rrl high, 2 draws (mV)
+     - Ripple settling (us)
+     - Step overshoot (%)
+     - Stopped-clock offset, 2 draws (uV)
      - Chopper, A1 (V/V, dB)
    * - ff_hot_3v0
      - ff, bcs, 3.0 V, 125 C
      - 100.0
-     - 260.8
-     - 89.26
-     - 32.7, 38.2
+     - 269.6
+     - 89.24
+     - 32.6, 38.1
      - 18.4
      - 34
-     - -2.4 and 1.7
-     - 1.000, 95.6
+     - 0.06 and 0.60
+     - 0.24 and 0.30
+     - 23.8
+     - 0.0003
+     - -628 and 364
+     - 1.000, 96.4
    * - ss_bcs_cold
      - ss, bcs, 3.0 V, -40 C
-     - 100.0
-     - 162.3
-     - 89.23
+     - 99.98
+     - 167.9
+     - 89.21
      - 24.8, 22.0
      - 13.4
      - 34
-     - -3.7 and 1.4
-     - 1.000, 101.5
+     - -0.29 and 0.22
+     - 0.21 and 0.33
+     - 33.8
+     - 0.0002
+     - -724 and 472
+     - 1.000, 101.7
    * - ss_bcs_hot
      - ss, bcs, 3.0 V, 125 C
-     - 100.0
-     - 268.2
-     - 89.25
-     - 38.0, 45.4
+     - 100.1
+     - 277.1
+     - 89.24
+     - 37.9, 45.3
      - 19.0
      - 34
-     - -2.5 and 1.7
-     - 1.000, 97.7
+     - 0.02 and 0.69
+     - 0.07 and 0.40
+     - 23.8
+     - 0.0003
+     - -656 and 369
+     - 1.000, 98.3
    * - ff_wcs_cold
      - ff, wcs, 3.6 V, -40 C
-     - 100.0
-     - 130.1
-     - 89.39
+     - 99.99
+     - 135.0
+     - 89.36
      - 20.7, 17.6
      - 13.7
      - 44
-     - -3.9 and 1.2
+     - -0.13 and -0.03
+     - 0.34 and 0.71
+     - 48.8
+     - 0.0003
+     - -699 and 474
      - 1.000, 114.5
    * - ff_wcs_hot
      - ff, wcs, 3.6 V, 125 C
-     - 100.0
-     - 210.1
-     - 89.40
-     - 31.9, 37.2
+     - 99.97
+     - 217.4
+     - 89.37
+     - 31.9, 37.1
      - 19.4
-     - 49
-     - -2.8 and 1.2
-     - 1.000, 101.3
+     - 44
+     - -0.08 and -0.06
+     - 0.33 and 0.73
+     - 58.8
+     - 0.0003
+     - -647 and 386
+     - 1.000, 102.1
 
-The supply current reaches 268.2 uA at ss_bcs_hot and 260.8 uA at ff_hot_3v0, above the 250 uA
+The supply current reaches 277.1 uA at ss_bcs_hot and 269.6 uA at ff_hot_3v0, above the 250 uA
 that the specification sets at the typical corner only. The constant-gm bias raises its current
 when the rppd units are at bcs and the transistors are hot, so a user who budgets the supply at
-the hot end must allow about 270 uA.
+the hot end must allow about 280 uA.
 
 
 Loop gain above the crossover
