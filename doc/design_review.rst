@@ -95,7 +95,8 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met. 1.06 CPU s per chop period at 1e-4 and 1.55 at 1e-5 (schematics); offset 0.284 uV
+     - Not met for the CI time since the ripple loop. 1.06 CPU s per chop period at 1e-4 and
+       1.55 at 1e-5 (schematics, before the loop); offset 0.284 uV
        against 0.294 uV. With the drawn core extracted and its fingers merged, the model bench
        and both circuit faults, the whole of ``.ci/run`` in a fresh clone took 11 min 39 s of wall
        time and 75 CPU min on 8 cores (at commit 1fef02b, with the earlier 32 um chopper
@@ -107,7 +108,11 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        fresh clone with an empty HOME took 29 min 16 s of wall time and 199 CPU min on 8 cores
        (at commit 3a84e87), with the pytest suite and the two sign-off configurations run side
        by side. The sign-off run of the amplifier alone took 21 min 21 s for its rows and
-       7 min 48 s for its three faults. That is at the 30 minute budget, with no margin left.
+       7 min 48 s for its three faults. A second run at commit 1a77dea, whose changes since are
+       documents and the open list, took 30 min 58 s and 216 CPU min. The three faults run side
+       by side, and the start-up fault, whose bench holds a 1 ms supply ramp at every corner, is
+       the longest of them at 7 min 25 s. CI is at the 30 minute budget and went over it once,
+       so this row is not met (signoff/pending).
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.

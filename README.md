@@ -172,7 +172,8 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 ## Open items
 
 signoff/pending lists what is not met, one row each with its reason, and CI prints it ("none"
-when it is empty). Every row of the specification is met. The open items are the ripple loop's
+when it is empty). Every row of the specification is met. The open items are the CI time, which
+is at the 30 minute budget and went over it in one of two runs, the ripple loop's
 stretch row ripple_goal, the ripple that a fast output step leaves, the stopped-clock figure taken
 after a transient because its operating point does not converge at the cold corners, the model's
 missing ripple loop, the characterisation tables, which predate the loop, and a long run of the
