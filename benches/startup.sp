@@ -27,7 +27,8 @@ set wr_vecnames
 set numdgt=15
 save out ref src clkgen vdd vdd#branch
 
-tran 20n 200u
+* the row's 100 us limit plus five settled periods fit, so a settle time at the limit still reads
+tran 20n 140u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)
@@ -36,13 +37,14 @@ wrdata startup.dat vout vin clk vdd
 
 alterparam running=0
 reset
-tran 20n 60u
+* clock held: no edges to resolve, so the step may be longer
+tran 100n 60u
 let idd = -i(vdd)
 wrdata bias_fast.dat idd
 
 alterparam ramp=1m
 reset
-tran 100n 1.06m
+tran 1u 1.06m
 let idd = -i(vdd)
 wrdata bias_slow.dat idd
 .endc
