@@ -27,12 +27,10 @@ set wr_vecnames
 set numdgt=15
 save out ref src clkgen rrl
 
-* clock held low at the operating point
-op
-let vout = v(out) - v(ref)
-wrdata held.dat vout
-
-tran 20n 321u
+* The transient's first point is its operating point, with the clock low and rrl low, so
+* held_uv is read from it and needs no operating point of its own. The run ends six periods
+* of settling and five of averaging after the step.
+tran 20n 301u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)

@@ -254,7 +254,13 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        at ff_hot (doc/design_notes.rst). In the sign-off run ripple_settle is 28.8 to 48.8 us and
        the overshoot at most 0.0003%. With the planted fault the ripple runs away and ends at 84
        to 222 mV, so ripple_settle prints its lower bound of 234.75 us at every corner, and
-       ``signoff`` counts the fault as caught.
+       ``signoff`` counts the fault as caught. The row step_overshoot catches none of the wrong
+       circuits tried (``make review-overshoot``, schematics, tt): 0.0003% for the cells as built,
+       0.0024% with the sense chopper's outputs swapped, 0.00004% with Gm4 at four times its
+       tail current and width, and 0.000004% with the Miller capacitors at a sixteenth of their
+       area, whose phase margin is still 77.8 deg at a 294 kHz crossover. The per-period averages
+       remove the main loop's own ringing, and the ripple loop does not act on a dc step, so no
+       wrong circuit that the row would fail is known (signoff/pending).
 
    * - D7
      - With the loop the residual ripple is 2 Vos_int + dQ / Csense and does not follow the held

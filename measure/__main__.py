@@ -2,9 +2,7 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
-from . import MeasureError, benches, characterise
+from . import MeasureError, benches, characterise, report
 
 
 class Parser(argparse.ArgumentParser):
@@ -46,7 +44,8 @@ def parser():
 def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
     argv = sys.argv[1:] if argv is None else argv
-    try:
+
+    def compute():
         options = vars(parser().parse_args(argv))
         bench = options.pop("bench")
         if options.get("skip", 0) < 0 or options.get("count", 1) < 1:
@@ -54,21 +53,10 @@ def main(argv=None, environ=None):
         directory = environ.get("SIGNOFF_DIR")
         if not directory:
             raise MeasureError("SIGNOFF_DIR is not set")
+        module = characterise if bench in characterise.BENCHES else benches
+        return getattr(module, bench)(directory, **options)
 
-        with np.errstate(all="raise"):
-            module = characterise if bench in characterise.BENCHES else benches
-            figures = getattr(module, bench)(directory, **options)
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
-    except Exception as error:
-        reason = str(error) if isinstance(error, MeasureError) else f"{type(error).__name__}: {error}"
-        print(f"measure {' '.join(argv)}: {' '.join(reason.split())}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {float(value):.10g}")
-    return 0
+    return report(f"measure {' '.join(argv)}", compute)
 
 
 if __name__ == "__main__":

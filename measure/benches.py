@@ -26,6 +26,7 @@ RIPPLE_BAND = 0.1
 RIPPLE_LIMIT = 2.5e-3
 STEP_PERIODS = 5
 STOPPED_INPUT = 1e-3
+STEP_SETTLE = 6
 
 
 def check_alive(name, output, expected):
@@ -134,9 +135,12 @@ def step_response(name, time, output, source, edges, start, skip, count, settle,
     return first, gain, output_offset, source_offset
 
 
-def offset(directory, skip=SKIP, count=COUNT, settle=10, step_count=5):
+def offset(directory, skip=SKIP, count=COUNT, settle=STEP_SETTLE, step_count=5):
     record, edges, _, start = chopped_record(directory, "offset.dat", skip)
     time, output, source = record.column("time"), record.column("vout"), record.column("vin")
+    # the first point of the transient is its operating point, with the clock held low
+    if time[0] != 0:
+        raise MeasureError(f"offset.dat: begins at {time[0]:g} s, not at the operating point")
     first, gain, output_offset, source_offset = step_response("offset.dat", time, output, source, edges,
                                                               start, skip, count, settle, step_count)
 
@@ -149,10 +153,9 @@ def offset(directory, skip=SKIP, count=COUNT, settle=10, step_count=5):
     ripple = np.ptp(window(time, output, begin, end)[1])
     line = line_amplitude(time, output, begin, end, RIPPLE_PERIODS / (end - begin))
 
-    held = read_record(directory, "held.dat", ["vout"], rows=1, increasing=False)
     return [
         ("vos_uv", (output_offset / gain - source_offset) * 1e6),
-        ("held_uv", held.column("vout")[-1] / gain * 1e6),
+        ("held_uv", output[0] / gain * 1e6),
         ("ripple_mv", ripple * 1e3),
         ("line_200k_mv", line * 1e3),
     ]

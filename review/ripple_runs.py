@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, report  # noqa: E402
 from measure.averages import period_averages, window, window_average  # noqa: E402
 from measure.benches import period_ripples  # noqa: E402
 from measure.edges import last_rise, rising_edges  # noqa: E402
@@ -350,25 +350,15 @@ RUNS = {"clock": clock, "overdrive": overdrive, "ref_step": ref_step, "envelope"
 
 
 def main(argv, runs=RUNS, name="ripple_runs"):
-    try:
+    def compute():
         if len(argv) != 1 or argv[0] not in runs:
             raise MeasureError(f"one of {' '.join(runs)} expected")
         directory = os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise MeasureError("SIGNOFF_DIR is not set")
-        with np.errstate(all="raise"):
-            figures = runs[argv[0]](directory)
-        for figure, value in figures:
-            if not np.isfinite(value):
-                raise MeasureError(f"{figure} is not finite")
-    except Exception as error:
-        reason = str(error) if isinstance(error, MeasureError) else f"{type(error).__name__}: {error}"
-        print(f"{name} {' '.join(argv)}: {' '.join(reason.split())}", file=sys.stderr)
-        return 1
+        return runs[argv[0]](directory)
 
-    for figure, value in figures:
-        print(f"{figure} = {float(value):.6g}")
-    return 0
+    return report(f"{name} {' '.join(argv)}", compute)
 
 
 if __name__ == "__main__":

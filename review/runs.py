@@ -1,4 +1,4 @@
-"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model|characterise|mismatch|stretch|d5|d6|d4|d7|states."""
+"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model|characterise|mismatch|stretch|d5|d6|d4|d7|states|overshoot."""
 
 import argparse
 import re
@@ -212,11 +212,11 @@ ATTEMPTS = {
 }
 
 
-def attempt_copy(name):
-    folder = OUT / "stretch" / name
+def attempt_copy(name, attempts=ATTEMPTS, place="stretch"):
+    folder = OUT / place / name
     folder.mkdir(parents=True, exist_ok=True)
     texts = {cell.name: cell.read_text() for cell in (ROOT / "cells").glob("*.spice")}
-    for old, new in ATTEMPTS.get(name, []):
+    for old, new in attempts.get(name, []):
         cell = next((cell for cell, text in texts.items() if old in text), None)
         if cell is None:
             sys.exit(f"no cell has a line starting '{old}'")
@@ -230,18 +230,62 @@ def stretch(corners):
     sample_offsets(("nominal", *ATTEMPTS), corners, attempt_copy, "stretch")
 
 
-def fault_model(corners):
-    folder = OUT / "fault_model"
+def patched_copy(fault, name):
+    """The cells with a planted fault's patch applied, in a folder of their own."""
+    folder = OUT / name
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(ROOT / "cells", folder / "cells")
-    with open(ROOT / FAULT) as patch:
+    with open(ROOT / fault) as patch:
         subprocess.run(["patch", "-s", "-p1", "-d", str(folder)], stdin=patch, check=True)
+    return folder
 
+
+def fault_model(corners):
+    folder = patched_copy(FAULT, "fault_model")
     for corner in corners:
         for case, cells in (("nominal", "cells"), ("fault", (folder / "cells").relative_to(ROOT))):
             figures = simulate("model", corner, OUT / f"fault_model_{case}_{corner}", f"cells={cells}")
             print(f"{corner}  {case}  " + "  ".join(f"{name}={figures[name]:.5g}"
                                                      for name in ("model_gain", "transistor_gain", "error_pct")))
+
+
+# circuits that a designer could get wrong around the step response, each a test copy of the cells
+GM4 = ("xgtail gtail vbp vdd vdd sg13_hv_pmos w=5u l=4u", "xga f1 ref gtail gtail sg13_hv_pmos w=1.2u",
+       "xgb f2 vi gtail gtail sg13_hv_pmos w=1.2u")
+MILLER = ("xccp gp out cap_cmim w=89.4u l=89.4u", "xccn gn out cap_cmim w=89.4u l=89.4u")
+WRONG_STEPS = {
+    "gm4_fourfold": [(GM4[0], GM4[0].replace("w=5u", "w=20u"))]
+    + [(line, line.replace("w=1.2u", "w=4.8u")) for line in GM4[1:]],
+    "miller_sixteenth": [(line, line.replace("w=89.4u l=89.4u", "w=22.4u l=22.4u")) for line in MILLER],
+}
+SENSE_FAULT = "tests/faults/sense_chopper_swapped.patch"
+
+
+def overshoot(corners):
+    """step_overshoot and the phase margin of the nominal cells and of wrong copies."""
+    copies = {"nominal": "cells",
+              "sense_swapped": (patched_copy(SENSE_FAULT, "overshoot_sense_swapped") / "cells").relative_to(ROOT)}
+    copies.update({name: attempt_copy(name, WRONG_STEPS, "overshoot") for name in WRONG_STEPS})
+    jobs = [(bench, corner, case) for corner in corners for case in copies for bench in ("step", "loop")]
+
+    def run(job):
+        bench, corner, case = job
+        try:
+            return simulate(bench, corner, OUT / f"overshoot_{case}_{bench}_{corner}", f"cells={copies[case]}"), None
+        except RunFailed as error:
+            return {}, str(error)
+
+    with ThreadPoolExecutor(RIPPLE_WORKERS) as pool:
+        results = dict(zip(jobs, pool.map(run, jobs)))
+    print("corner  case  overshoot_pct  step_gain  pm_deg  crossover_khz")
+    for corner in corners:
+        for case in copies:
+            (step, step_failure), (loop, loop_failure) = results[("step", corner, case)], results[("loop", corner, case)]
+            if step_failure or loop_failure:
+                print(f"{corner}  {case}  failed:\n{step_failure or loop_failure}")
+                continue
+            print(f"{corner}  {case}  {step['overshoot_pct']:.3g}  {step['step_gain']:.4g}  {loop['pm_deg']:.4g}  "
+                  f"{loop['crossover_khz']:.4g}")
 
 
 def crossings(corners):
@@ -592,7 +636,7 @@ if __name__ == "__main__":
             "mismatch": (mismatch, ["tt"]), "stretch": (stretch, ["ss_cold", "ff_hot"]),
             "characterise": (characterise, CHARACTERISE_CORNERS),
             "d4": (d4, LOOP_CORNERS), "d7": (d7, ["tt"]), "states": (states, LOOP_CORNERS),
-            "d5": (d5, None), "d6": (d6, RIPPLE_CORNERS)}
+            "d5": (d5, None), "d6": (d6, RIPPLE_CORNERS), "overshoot": (overshoot, ["tt"])}
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=runs)
     parser.add_argument("--corner", action="append", help="in place of the run's own corners")

@@ -19,7 +19,7 @@ def offset_middle(rising, step):
 
 def step_middle(rising, step):
     before = int(np.sum(rising <= step))
-    return (rising[before + 10] + rising[before + 15]) / 2
+    return (rising[before + 6] + rising[before + 11]) / 2
 
 
 def expected(rising, step, offset=OFFSET, edges=None):
@@ -30,7 +30,7 @@ def expected(rising, step, offset=OFFSET, edges=None):
     return (output_offset / measured - PEDESTAL) * 1e6, HELD / measured * 1e6
 
 
-def write_offset(directory, edges=66, after=48, gain=GAIN, offset=OFFSET, falling_clock=False, enable_at=ENABLE,
+def write_offset(directory, edges=62, after=48, gain=GAIN, offset=OFFSET, falling_clock=False, enable_at=ENABLE,
                  early_ripple=None):
     rising = rising_times(edges)
     step = rising[after] + 1e-6
@@ -42,10 +42,11 @@ def write_offset(directory, edges=66, after=48, gain=GAIN, offset=OFFSET, fallin
     source = np.interp(time, [step - 5e-9, step + 5e-9], [PEDESTAL, PEDESTAL + 1e-3])
     ripple = steps(time, [rising[after - 10]], [early_ripple or 20e-3, 20e-3])
     output = gain * (source + offset) + ripple * square + DRIFT * (time - middle_offset)
+    # the operating point, with the clock held, is the first point
+    output[0] = HELD
     clock = 1.65 - 1.65 * square if falling_clock else 1.65 + 1.65 * square
     write_record(directory / "offset.dat", {"time": time, "vout": output, "vin": source, "clk": clock,
                                             "rrl": enable(time, enable_at)})
-    write_record(directory / "held.dat", {"v(ref)": [1.65, 1.5], "vout": [-0.3, HELD]})
     return rising, step
 
 
@@ -127,7 +128,7 @@ def test_rrl_never_rises(tmp_path):
 
 
 def test_too_few_periods_after_the_step(tmp_path):
-    write_offset(tmp_path, edges=64)
+    write_offset(tmp_path, edges=60)
     assert_no_figure(run_in_process("offset", tmp_path), "after the step")
 
 
@@ -136,28 +137,31 @@ def test_no_step(tmp_path):
     time = chop_grid(rising, rising[-1] + 3e-6)
     write_record(tmp_path / "offset.dat", {"time": time, "vout": 1e-3, "vin": 0.0,
                                            "clk": 1.65 + 1.65 * chop_square(time, rising), "rrl": enable(time)})
-    write_record(tmp_path / "held.dat", {"v(ref)": [1.65], "vout": [HELD]})
     assert_no_figure(run_in_process("offset", tmp_path), "never steps")
 
 
-@pytest.mark.parametrize("name", ["offset.dat", "held.dat"])
-def test_missing_file(tmp_path, name):
+def test_record_without_the_operating_point(tmp_path):
     write_offset(tmp_path)
-    (tmp_path / name).unlink()
-    assert_no_figure(run_command("offset", tmp_path) if name == "held.dat" else run_in_process("offset", tmp_path),
-                     name)
+    table = np.loadtxt(tmp_path / "offset.dat", skiprows=1)
+    names = ["time", "vout", "vin", "clk", "rrl"]
+    write_record(tmp_path / "offset.dat", {name: table[1:, index] for index, name in enumerate(names)})
+    assert_no_figure(run_in_process("offset", tmp_path), "not at the operating point")
 
 
-@pytest.mark.parametrize("name, column", [("offset.dat", "vout"), ("offset.dat", "vin"), ("offset.dat", "clk"),
-                                          ("offset.dat", "rrl"), ("held.dat", "vout")])
-def test_missing_column(tmp_path, name, column):
+def test_missing_file(tmp_path):
     write_offset(tmp_path)
-    drop_column(tmp_path / name, column)
+    (tmp_path / "offset.dat").unlink()
+    assert_no_figure(run_command("offset", tmp_path), "offset.dat")
+
+
+@pytest.mark.parametrize("column", ["vout", "vin", "clk", "rrl"])
+def test_missing_column(tmp_path, column):
+    write_offset(tmp_path)
+    drop_column(tmp_path / "offset.dat", column)
     assert_no_figure(run_in_process("offset", tmp_path), column)
 
 
-@pytest.mark.parametrize("name", ["offset.dat", "held.dat"])
-def test_garbled_line(tmp_path, name):
+def test_garbled_line(tmp_path):
     write_offset(tmp_path)
-    garble(tmp_path / name)
+    garble(tmp_path / "offset.dat")
     assert_no_figure(run_in_process("offset", tmp_path), "line")
