@@ -327,7 +327,7 @@ Ripple loop
 Ripple filtering
    With rrl high the output carries at most about 1 mV of chop ripple at 200 kHz. With rrl low it
    carries up to 56 mV peak to peak for the largest held offset of the draws (55.8 mV from the
-   model for -1497 uV, ff_hot, draw 5). An ADC whose decimation filter
+   model for -1499 uV, ff_hot, draw 5). An ADC whose decimation filter
    averages over whole chop periods (a sinc filter with a notch at 200 kHz) removes either.
    Otherwise a first-order RC filter at 2 kHz reduces it by 40 dB. Sampling the output at a fixed
    phase of the clock turns the ripple into an offset of up to half its peak to peak, so it must

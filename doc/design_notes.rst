@@ -304,3 +304,15 @@ sense capacitor carried the rest of the output's rise into the integrator, and v
 to 0.32 V before it returned in 60 to 100 us. The bias detector now charges the clip flags' hold
 node as well, so the reset lets go 20 us (tt) to 38 us (ss_cold) after the ramp, and vi moves at
 most 6.3 mV.
+
+CI over its 30 minutes with the ripple loop
+-------------------------------------------
+
+With the ripple loop, three runs of ``.ci/run`` in a fresh clone took 29 min 16 s, 30 min 58 s
+and 27 min 53 s on 8 cores. The loop's 101 devices make each time step about 1.6 times as
+costly, and the start-up fault, whose bench ran 200 us after the ramp and its held-clock runs at
+20 ns and 100 ns steps, took 7 min 25 s while the other two faults took about 4 minutes. The
+start-up bench now ends 140 us after the ramp and steps its held-clock runs at 100 ns and 1 us,
+and the offset bench takes held_uv from its transient's first point and the step's gain after
+6 periods, so a draw runs 301 us. Two runs then took 26 min 26 s and 26 min 16 s, on a day when
+the same bench took up to a fifth more CPU time (design review, R6).

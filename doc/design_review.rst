@@ -8,7 +8,8 @@ core, M1 the real-number model, S1 the stretch row, and D4 to D7 the ripple-redu
 plan was reviewed the same way before it was built. The runs are ``make review-r1``, ``make
 review-r2``, ``make review-r6``, ``make review-r7``, ``make review-stress``, ``make
 review-fault_model``, ``make review-mismatch``, ``make review-stretch``, ``make review-d4``,
-``make review-d5``, ``make review-d6``, ``make review-d7`` and ``make review-states``
+``make review-d5``, ``make review-d6``, ``make review-d7``, ``make review-states`` and
+``make review-overshoot``
 (``review/runs.py`` on ``review/review.toml``, schematics), ``make crossings`` (on the extracted
 core), ``make ripple`` (the model), the pytest suite, ``signoff run signoff/firmchop.toml`` and
 ``signoff run signoff/core.toml``, all on 2026-12-23 and 2026-12-24. The review runs of R1, R2,
@@ -95,7 +96,7 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Not met for the CI time since the ripple loop. 1.06 CPU s per chop period at 1e-4 and
+     - Met, with about 3.5 minutes to spare. 1.06 CPU s per chop period at 1e-4 and
        1.55 at 1e-5 (schematics, before the loop); offset 0.284 uV
        against 0.294 uV. With the drawn core extracted and its fingers merged, the model bench
        and both circuit faults, the whole of ``.ci/run`` in a fresh clone took 11 min 39 s of wall
@@ -103,16 +104,27 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        switches). The extraction with one device a finger took 3.6 times the CPU time of the
        schematic on the main bench, which would have put CI past 30 minutes
        (doc/design_notes.rst). The ripple loop adds 101 devices to the 170 of the amplifier and
-       its divider, and each time step costs about 1.6 times as much. An offset sample now takes
-       about 135 CPU s. With the loop, its three new benches and its fault, ``.ci/run`` in a
-       fresh clone with an empty HOME took 29 min 16 s of wall time and 199 CPU min on 8 cores
-       (at commit 3a84e87), with the pytest suite and the two sign-off configurations run side
-       by side. The sign-off run of the amplifier alone took 21 min 21 s for its rows and
-       7 min 48 s for its three faults. A second run at commit 1a77dea, whose changes since are
-       documents and the open list, took 30 min 58 s and 216 CPU min. The three faults run side
-       by side, and the start-up fault, whose bench holds a 1 ms supply ramp at every corner, is
-       the longest of them at 7 min 25 s. CI is at the 30 minute budget and went over it once,
-       so this row is not met (signoff/pending).
+       its divider, and each time step costs about 1.6 times as much. With the loop, its three
+       new benches and its fault, ``.ci/run`` in a fresh clone with an empty HOME took 29 min 16 s
+       and 199 CPU min (commit 3a84e87), 30 min 58 s and 216 CPU min (1a77dea) and 27 min 53 s
+       and 189 CPU min (41f9b9f), so it went over the budget once. The start-up fault was the
+       longest of the three faults at 7 min 25 s, because the start-up bench ran 200 us after
+       the ramp and then its two held-clock runs at 20 ns and 100 ns steps. That bench now runs
+       140 us after the ramp, which still holds the row's 100 us limit and five settled periods,
+       and its held-clock runs, which have no edges to resolve, step at 100 ns and 1 us:
+       settle_us is unchanged and bias_slow_pct moves by less than 0.00001 percentage points at
+       all five corners, and a corner takes about 78 CPU s instead of 125. The offset bench reads held_uv from the first point
+       of its transient, which is the same operating point (the same value to 15 digits in four
+       draws), instead of solving it twice, and takes the step's gain after 6 periods instead of
+       10, so each draw runs 301 us instead of 321 us. Recomputed on the 50 records of the 41f9b9f
+       run, that gain is at most 1.0% lower, which raises vos_uv and held_uv by at most 1% of
+       themselves; of the 25 draws compared one by one with the 4b48dd4 run, the largest change
+       is 0.017 uV (ss_cold, draw 8). With the start-up change alone (commit 1150b94) ``.ci/run`` in a fresh clone took
+       26 min 26 s and 195 CPU min; with both (commit 4b48dd4) 26 min 16 s and 194 CPU min, of
+       which the amplifier's sign-off took 21 min 28 s for its rows and 4 min 37 s for its
+       faults. The same bench took up to a fifth more CPU time in these two runs than in the
+       41f9b9f run (the main bench 124 s against 101 s a corner), so the wall time of a run moves
+       by about 3 minutes on this machine.
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.

@@ -42,7 +42,7 @@ users and holds every figure with the run that made it.
 ## Results
 
 Every row below comes from `signoff run signoff/firmchop.toml` in the run of `.ci/run` on a
-fresh clone at commit 3a84e87 on 2026-12-24 (sign-off 1.6c, ngspice 45), whose verdict was
+fresh clone at commit 4b48dd4 on 2026-12-24 (sign-off 1.6c, ngspice 45), whose verdict was
 SIGNOFF PASS, with the chopper and the input stage simulated from their C-only extraction and the
 other five blocks, the ripple loop among them, as schematics. The source column says "extracted
 core" for that netlist. signoff labels such a run "on the schematic", because not every block is
@@ -96,7 +96,7 @@ ripple loop was added and not repeated) gives a chopped floor of 15.9 nV/rtHz fr
 against 3.9 uV/rtHz at 1 Hz without chopping, whose 1/f corner lies at 10.3 kHz. `make ripple`,
 run on the parameters of the sign-off run above, gives 24.1 to 39.0 mV of output ripple peak to
 peak per millivolt of held offset with rrl low, and 55.8 mV for the largest held offset of the
-draws (-1497 uV, ff_hot, draw 5). The model carries no ripple loop, so it has no figure for rrl
+draws (-1499 uV, ff_hot, draw 5). The model carries no ripple loop, so it has no figure for rrl
 high.
 
 Design review runs and their results, the corner crossings among them, are in
@@ -149,7 +149,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 | `make extract` | extracts the drawn cells with `signoff extract` and merges their fingers into build/merged/ |
 | `make layout-pictures` | writes doc/chopper.png and doc/input_stage.png |
 | `make bench BENCH=offset CORNER=ss_hot` | one bench at one corner |
-| `make review-r1` (r2, r6, r7, stress, fault_model, mismatch, stretch, d4, d5, d6, d7, states) | a design review run on the schematics |
+| `make review-r1` (r2, r6, r7, stress, fault_model, mismatch, stretch, d4, d5, d6, d7, states, overshoot) | a design review run on the schematics |
 | `make crossings` | the corner crossings on the extracted core, outside CI |
 | `make characterise` | the datasheet figures (input currents, common-mode range, CMRR, PSRR) on the extracted core, outside CI, into doc/generated/characterisation.rst |
 | `make datasheet` | the datasheet's tables and curves from the last sign-off run |
@@ -172,9 +172,10 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 ## Open items
 
 signoff/pending lists what is not met, one row each with its reason, and CI prints it ("none"
-when it is empty). Every row of the specification is met. The open items are the CI time, which
-is at the 30 minute budget and went over it in one of two runs, the ripple loop's
+when it is empty). Every row of the specification is met. The open items are the ripple loop's
 stretch row ripple_goal, the ripple that a fast output step leaves, the stopped-clock figure taken
 after a transient because its operating point does not converge at the cold corners, the model's
-missing ripple loop, the characterisation tables, which predate the loop, and a long run of the
-integrator's common-mode hold.
+missing ripple loop, the characterisation tables, which predate the loop, a long run of the
+integrator's common-mode hold, and the row step_overshoot, which no wrong circuit tried so far
+fails. A whole `.ci/run` in a fresh clone took 26 min 16 s on 8 cores at commit 4b48dd4
+(doc/design_review.rst, R6).
