@@ -314,5 +314,5 @@ costly, and the start-up fault, whose bench ran 200 us after the ramp and its he
 20 ns and 100 ns steps, took 7 min 25 s while the other two faults took about 4 minutes. The
 start-up bench now ends 140 us after the ramp and steps its held-clock runs at 100 ns and 1 us,
 and the offset bench takes held_uv from its transient's first point and the step's gain after
-6 periods, so a draw runs 301 us. Two runs then took 26 min 26 s and 26 min 16 s, on a day when
-the same bench took up to a fifth more CPU time (design review, R6).
+6 periods, so a draw runs 301 us. Three runs then took 26 min 26 s, 26 min 16 s and 28 min 16 s,
+on a day when the same bench took up to a fifth more CPU time (design review, R6).

@@ -96,8 +96,8 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met, with about 3.5 minutes to spare. 1.06 CPU s per chop period at 1e-4 and
-       1.55 at 1e-5 (schematics, before the loop); offset 0.284 uV
+     - Met in the three runs since the changes below, by 1.7 to 3.7 minutes. 1.06 CPU s per
+       chop period at 1e-4 and 1.55 at 1e-5 (schematics, before the loop); offset 0.284 uV
        against 0.294 uV. With the drawn core extracted and its fingers merged, the model bench
        and both circuit faults, the whole of ``.ci/run`` in a fresh clone took 11 min 39 s of wall
        time and 75 CPU min on 8 cores (at commit 1fef02b, with the earlier 32 um chopper
@@ -122,9 +122,12 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        is 0.017 uV (ss_cold, draw 8). With the start-up change alone (commit 1150b94) ``.ci/run`` in a fresh clone took
        26 min 26 s and 195 CPU min; with both (commit 4b48dd4) 26 min 16 s and 194 CPU min, of
        which the amplifier's sign-off took 21 min 28 s for its rows and 4 min 37 s for its
-       faults. The same bench took up to a fifth more CPU time in these two runs than in the
-       41f9b9f run (the main bench 124 s against 101 s a corner), so the wall time of a run moves
-       by about 3 minutes on this machine.
+       faults. A third run at commit 071a826, whose changes since 4b48dd4 are documents, took
+       28 min 16 s and 210 CPU min, with an offset draw at 135 CPU s against 119 s in the run
+       before. The same bench took up to a fifth more CPU time in these runs than in the 41f9b9f
+       run (the main bench 123 s against 101 s a corner), so the wall time of a run moves by 2 to
+       3 minutes on this machine with the load of the host, and the margin to 30 minutes is that
+       size.
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.

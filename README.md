@@ -177,5 +177,5 @@ stretch row ripple_goal, the ripple that a fast output step leaves, the stopped-
 after a transient because its operating point does not converge at the cold corners, the model's
 missing ripple loop, the characterisation tables, which predate the loop, a long run of the
 integrator's common-mode hold, and the row step_overshoot, which no wrong circuit tried so far
-fails. A whole `.ci/run` in a fresh clone took 26 min 16 s on 8 cores at commit 4b48dd4
-(doc/design_review.rst, R6).
+fails. A whole `.ci/run` in a fresh clone took 26 min 16 s on 8 cores at commit 4b48dd4 and
+28 min 16 s at 071a826, whose changes are documents (doc/design_review.rst, R6).
