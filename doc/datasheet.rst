@@ -4,8 +4,8 @@ firmchop
 firmchop is a chopper-stabilized operational amplifier with a rail-to-rail class-AB output,
 placed in a non-inverting gain of 100 by an on-chip rppd divider. It reads resistive bridges and
 thermopiles on IHP SG13G2 with sg13_hv devices, from 3.0 to 3.6 V and -40 to 125 C. Its
-untrimmed residual input offset stays within 25 uV and its input noise density within 22 nV/rtHz
-over corners and mismatch.
+untrimmed residual input offset stays within 25 uV over corners and 10 mismatch draws at each of
+five corners, and its input noise density within 22 nV/rtHz over corners.
 
 An input chopper modulates the bridge signal ahead of a PMOS-input folded cascode. A fold chopper
 at the low-impedance folding nodes and a load chopper across the PMOS cascode mirror return the
@@ -248,7 +248,8 @@ Typical curves
 
 .. figure:: offset.png
 
-   Residual input offset of the 50 mismatch samples, ten at each corner. Transistors with the
+   Residual input offset of 10 mismatch draws at each of five corners (the same 10 draws at every
+   corner). Transistors with the
    extracted core, offset bench of ``signoff run signoff/firmchop.toml``.
 
 .. figure:: startup.png

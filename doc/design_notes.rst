@@ -172,8 +172,8 @@ Chopper switches against the offset stretch row
 -----------------------------------------------
 
 With switches of 32 um (four fingers of 8 um, 300 Ohm at ss_hot) the stretch row offset_stretch
-was missed on the extracted core by one sample of fifty, -5.42 uV at ss_cold, with a mismatch
-sigma of about 2.2 uV and corner means from -0.84 uV (ss_cold) to +1.75 uV (ff_hot). Mismatch kept
+was missed on the extracted core by one of 50 values (10 draws at each of five corners), -5.42 uV
+at ss_cold, with a mismatch sigma of about 2.2 uV from those draws and corner means from -0.84 uV (ss_cold) to +1.75 uV (ff_hot). Mismatch kept
 on one group of devices at a time (``make review-mismatch``, tt, schematics, ten samples) gave
 1.38 uV sigma for the cascodes, 0.86 uV for the three choppers and 0.70 uV for the pair, tail,
 sinks and mirror. Three cascode sizings of up to four times the area cut the sigma by at most
@@ -196,8 +196,8 @@ gm1. The input switches add their thermal noise, and the noise estimate at ss_ho
 from 19.46 to 20.42 nV/rtHz on the schematics (limit 22). On the schematics, ten samples at each
 of the five corners gave corner means of 0.13 to 0.58 uV and a sigma of 1.77 to 2.03 uV. On the
 extracted core (``signoff sim signoff/firmchop.toml offset --samples 10`` at each corner) the
-sigma fell to 1.29 to 1.44 uV and the worst of the fifty samples is -4.02 uV (ss_cold, sample
-2), which meets the stretch row.
+sigma fell to 1.29 to 1.44 uV and the worst of the 50 values (10 draws at each of five corners)
+is -4.02 uV (ss_cold, draw 2), which meets the stretch row.
 
 Ripple loop with the wrong sign
 -------------------------------
@@ -316,3 +316,20 @@ start-up bench now ends 140 us after the ramp and steps its held-clock runs at 1
 and the offset bench takes held_uv from its transient's first point and the step's gain after
 6 periods, so a draw runs 301 us. Three runs then took 26 min 26 s, 26 min 16 s and 28 min 16 s,
 on a day when the same bench took up to a fifth more CPU time (design review, R6).
+
+Three cheaper settings of the simulator failed or gave little, on copies of offset draws of the
+sign-off run. A largest step of 50 or 100 ns instead of 20 ns saved about 20% at tt but stopped
+at ff_cold with "timestep too small" at inp, and a trtol of 14 or 30 stopped the same way at tt.
+The KLU solver saved 4%, because the devices' evaluation dominates. About 45% of an offset
+draw's steps fall on the clock edges, about 110 an edge. None of these settings is used.
+
+Overshoot row that no wrong circuit fails
+-----------------------------------------
+
+The row step_overshoot was meant to show a loop that rings after a chopped step. On test copies
+at tt (``make review-overshoot``, schematics), the sense chopper swapped, Gm4 at four times its
+current and width, and the Miller capacitors at a sixteenth of their area all stay under 0.003%
+against 5%. The ripple loop demodulates the chopped ripple and does not act on a dc step, and the
+per-period averages remove the main loop's own ringing near 300 kHz, whose phase margin stays at
+77.8 deg even with the small Miller capacitors at gain 100. No fix is built: the row stays, and
+signoff/pending says that it catches no known wrong circuit.

@@ -5,7 +5,8 @@ The faults R1 to R7 were found in the plan before any design work, with a failin
 by hand against the specification, the kit's model files and the sign-off command. Each has a
 fix that the plan carries and a test or run that covers it. The rows L1 and L2 cover the drawn
 core, M1 the real-number model, S1 the stretch row, and D4 to D7 the ripple-reduction loop, whose
-plan was reviewed the same way before it was built. The runs are ``make review-r1``, ``make
+plan was reviewed the same way before it was built. The same review found D1 to D3, D8 to D10
+and S2, whose fixes are not built yet; their rows say so and signoff/pending lists them. The runs are ``make review-r1``, ``make
 review-r2``, ``make review-r6``, ``make review-r7``, ``make review-stress``, ``make
 review-fault_model``, ``make review-mismatch``, ``make review-stretch``, ``make review-d4``,
 ``make review-d5``, ``make review-d6``, ``make review-d7``, ``make review-states`` and
@@ -96,8 +97,9 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met in the three runs since the changes below, by 1.7 to 3.7 minutes. 1.06 CPU s per
-       chop period at 1e-4 and 1.55 at 1e-5 (schematics, before the loop); offset 0.284 uV
+     - Met on 8 cores in the three runs since the changes below, by 1.7 to 3.7 minutes; not
+       run on 2 cores, where the 194 to 210 CPU min of those runs would take at least 97 to 105
+       minutes, against the 100 of the fix (signoff/pending). 1.06 CPU s per chop period at 1e-4 and 1.55 at 1e-5 (schematics, before the loop); offset 0.284 uV
        against 0.294 uV. With the drawn core extracted and its fingers merged, the model bench
        and both circuit faults, the whole of ``.ci/run`` in a fresh clone took 11 min 39 s of wall
        time and 75 CPU min on 8 cores (at commit 1fef02b, with the earlier 32 um chopper
@@ -117,7 +119,7 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        of its transient, which is the same operating point (the same value to 15 digits in four
        draws), instead of solving it twice, and takes the step's gain after 6 periods instead of
        10, so each draw runs 301 us instead of 321 us. Recomputed on the 50 records of the 41f9b9f
-       run, that gain is at most 1.0% lower, which raises vos_uv and held_uv by at most 1% of
+       run (10 draws at each of five corners), that gain is at most 1.0% lower, which raises vos_uv and held_uv by at most 1% of
        themselves; of the 25 draws compared one by one with the 4b48dd4 run, the largest change
        is 0.017 uV (ss_cold, draw 8). With the start-up change alone (commit 1150b94) ``.ci/run`` in a fresh clone took
        26 min 26 s and 195 CPU min; with both (commit 4b48dd4) 26 min 16 s and 194 CPU min, of
@@ -152,9 +154,9 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        from 100.01 to 91.014, so model_agreement holds at -0.022% and -0.023%.
    * - S1
      - The stretch row offset_stretch (at most 5 uV) was missed on the extracted core by one
-       sample of 50, -5.42 uV at ss_cold, sample 2, with switches of 32 um in every chopper. The
+       of 50 values (10 draws at each of five corners), -5.42 uV at ss_cold, draw 2, with switches of 32 um in every chopper. The
        offset there was a corner term (-0.84 uV at ss_cold to 1.75 uV at ff_hot, the same in
-       every sample) plus a mismatch term of 2.2 uV sigma.
+       every sample) plus a mismatch term of 2.2 uV sigma (from the same 10 draws).
      - low (gates nothing)
      - Switches of 8 um in all three choppers (doc/design_notes.rst). The fold and load switches
        put their channel charge onto the cascode sources, where its mismatch is not chopped, and
@@ -170,8 +172,8 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        would each have needed the input stage redrawn, so none was drawn. Two scratch runs split
        the choppers' share into 0.22 uV for the input chopper and 0.66 uV for the fold and load
        choppers. With 8 um switches the extracted core gives a sigma of 1.29 to 1.44 uV and
-       corner means of -0.85 uV (ss_cold) to +0.17 uV (ff_hot), and the worst of the 50 samples
-       is -4.02 uV (ss_cold, sample 2).
+       corner means of -0.85 uV (ss_cold) to +0.17 uV (ff_hot), 10 draws at each of five
+       corners, and the worst of the 50 values is -4.02 uV (ss_cold, draw 2).
    * - L1
      - A linear gradient of threshold or current factor across the core unbalances the matched
        pairs that chopping does not cover (sinks, cascodes and mirror) and the input pair's
@@ -191,7 +193,7 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        gradient of 1 mV of threshold per mm along x then leaves 0.17 uV between the sinks, against
        0.12 mV sigma of random threshold mismatch between them. The
        chopper's four gates are mirror images about its axis. The offset row on the extracted
-       core gave at most 5.4 uV over 50 samples (limit 25 uV). The test finds the planted quad
+       core gave at most 5.4 uV over 10 draws at each of five corners (limit 25 uV). The test finds the planted quad
        fault (a 2.96 um centroid shift).
    * - L2
      - One drain strip of the input quad drawn to the other folding node gives two ga fingers on
@@ -301,6 +303,61 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        expected. The model carries no ripple loop yet (signoff/pending). These runs used Gm4 2 um
        long, before the common-mode diodes and the reset hold, which change neither Vos_int nor
        dQ.
+   * - D1
+     - opamp joins the three chopper instances to the input stage with ideal nets, so the extracted
+       offset never sees the unmatched clock coupling onto f1 and f2, m1 and m2, ga and gb, up to
+       3.8 uV per fF by hand.
+     - high
+     - The cell core drawn with each pair mirrored about its axis; the signed, sensitivity-weighted
+       capacitance difference within 0.5 uV a pair.
+     - A test on the extraction of core with a planted case; every row on the extracted amplifier.
+     - Not covered yet: the fix and its run are not built (signoff/pending).
+   * - D2
+     - At ff_hot the clock drivers' phase nodes reach 3.66 V, above 3.3 V plus 10%.
+     - medium
+     - No device above 3.63 V at ff_hot; the datasheet's exception states the figure and its basis.
+     - ``make review-stress`` for every device class.
+     - Not met: ``make review-stress`` gives 3.66 V on the drivers' phase nodes at ff_hot (R5),
+       and no fix is built (signoff/pending).
+   * - D3
+     - Each ohm of wire in the divider's 1 kOhm leg is 0.1% of gain, and a C-only extraction cannot
+       see it; the top cell's wiring is not drawn.
+     - medium
+     - firmchop drawn as the top cell, fb taken at the units' terminals, wide symmetric buses.
+     - A test of that resistance from the layout; DRC and LVS of firmchop.
+     - Not covered yet: the fix and its run are not built (signoff/pending).
+   * - D8
+     - model_agreement compares closed-loop dc gains, which the divider sets, so a model with gm1
+       halved or Cc doubled still agrees; the model winds its gate up when the output clamps.
+     - high
+     - The whole 1 mV step compared period by period; gate limits and slew; residual-offset
+       mechanisms from the chopper cell.
+     - A test that a wrong model fails the figure; an overload and recovery run on model and
+       transistors.
+     - Not covered yet: the fix and its run are not built (signoff/pending).
+   * - S2
+     - The offset row's 50 values are 10 draws at each of five corners, so the stretch row's margin
+       is not shown statistically.
+     - medium
+     - Documents say 10 draws at each of five corners; statistics from 100 draws at ss_cold with
+       other seeds.
+     - ``make mismatch-long``.
+     - Partly covered: the README, the datasheet and this table give the draws of each mismatch
+       figure; ``make mismatch-long`` is not built (signoff/pending).
+   * - D9
+     - The divider's units print r3_cmc vmax warnings in every log and no document says why.
+     - low
+     - The reason from the kit's model, or the cause removed.
+     - The design notes; the warning count of one main run at ff_hot.
+     - Not covered yet: the fix and its run are not built (signoff/pending).
+   * - D10
+     - The input pair's n-well on tail has no capacitance to substrate in the extraction and no
+       guard ring.
+     - low
+     - A p+ guard ring around the quad's well and the well's capacitance in the extraction or an
+       element for it.
+     - LVS and the extraction of core; the offset row.
+     - Not covered yet: the fix and its run are not built (signoff/pending).
 
 Corner crossings
 ----------------
@@ -310,7 +367,8 @@ low supply, and passives that are fast while the transistors are slow, or slow w
 fast. ``make crossings`` runs every bench of a block's row once at each of them on the extracted
 core (``review/crossings.toml``), the ripple loop's benches among them, with two fixed-seed
 draws for the offset, the ripple and the stopped clock and the swing at 3.0 V. It ran on
-2026-12-24 with the cells of the sign-off run in the README. No crossing stopped a block or
+2026-12-24 with the cells of the sign-off run in the README, and with the start-up and offset
+benches as they were before commit 1150b94 shortened them. No crossing stopped a block or
 missed a row, so none needed a change.
 
 .. list-table::

@@ -346,7 +346,11 @@ def characteristics(limits, values, config, report, run_text):
 
     floor_rows = [row["name"] for row in limits["spec"] if floor_row(row) and values[row["name"]]]
     lines = [comment(run_text, report), "", "Electrical characteristics", "==========================", ""]
-    text = (f"Every figure is the worst over the corners and mismatch samples of one run of ``signoff run {CONFIG}`` "
+    draws = sorted({(row["samples"], len(row_corners(row, limits))) for row in limits["spec"] if "samples" in row})
+    counts = " or ".join(f"{samples} mismatch draws at each of {count_text(corners)} corners"
+                         for samples, corners in draws)
+    over = f", and over {counts} for the rows that have them (the same draws at every corner)" if draws else ""
+    text = (f"Every figure is the worst over the corners{over}, in one run of ``signoff run {CONFIG}`` "
             f"(signoff {report['version']}), whose verdict was SIGNOFF {report['verdict']}. The worst value is the "
             "one with the least margin to the row's limits, and for a row with two limits the nearer one counts.")
     if floor_rows:
@@ -429,14 +433,14 @@ def quiescent(run, limits, report, run_text):
             f"and the output loaded with 10 kOhm and 50 pF. The specification bounds it {bounded} (row "
             f"{supply_row['name']}), and it is highest at {highest}, {number(currents[highest], 4)} uA. The held "
             "offset is the input offset at the operating point of the offset bench with the clock held low and rrl "
-            f"low, so that the ripple loop is in reset, over the {offset_row['samples']} mismatch samples at each "
-            "corner. Chopping removes it, and what remains is the residual offset of the electrical "
-            "characteristics. The held offset leaves a triangular ripple at 200 kHz on the output, which the ripple "
-            "loop reduces. The ripple column gives the output's peak to peak with the loop running and settled, "
-            f"over the last {RIPPLE_PERIODS} whole periods before the offset bench's 1 mV step, and the largest of "
-            "the samples at each corner. The stopped-clock offset is the input offset of the stopped bench with the "
-            "clock held high and then low and rrl high, the larger of the two, and its column gives the sample "
-            f"nearest the limits of row {stopped_row['name']}.")
+            f"low, so that the ripple loop is in reset, over {offset_row['samples']} mismatch draws at each corner, "
+            "the same draws at every corner. Chopping removes it, and what remains is the residual offset of the "
+            "electrical characteristics. The held offset leaves a triangular ripple at 200 kHz on the output, which "
+            "the ripple loop reduces. The ripple column gives the output's peak to peak with the loop running and "
+            f"settled, over the last {RIPPLE_PERIODS} whole periods before the offset bench's 1 mV step, and the "
+            "largest of the draws at each corner. The stopped-clock offset is the input offset of the stopped bench "
+            "with the clock held high and then low and rrl high, the larger of the two, and its column gives the "
+            f"sample nearest the limits of row {stopped_row['name']}.")
     lines = [comment(run_text, report), "", "Quiescent operation", "===================", ""]
     lines += wrap(text) + [""]
     lines += list_table(["Corner", "Supply current (uA)", "Held offset, lowest (uV)", "Held offset, highest (uV)",
@@ -659,8 +663,9 @@ def offset_picture(run, limits):
                      label=f"stretch, {number(stretch['min'])} to {number(stretch['max'])} uV" if index == 0 else None)
     count = sum(len(values) for values in offsets)
     axis.set_xlabel("Residual input offset (uV)")
-    axis.set_ylabel("Samples")
-    axis.set_title(f"Residual offset of {count} mismatch samples, {row['samples']} at each of {len(corners)} corners",
+    axis.set_ylabel("Values")
+    axis.set_title(f"Residual offset, {row['samples']} mismatch draws at each of {len(corners)} corners "
+                   f"({count} values)",
                    fontsize=9)
     axis.tick_params(labelsize=7)
     axis.legend(fontsize=7)

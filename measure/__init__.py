@@ -7,7 +7,7 @@ class MeasureError(Exception):
     """A record or a check that gives no figure."""
 
 
-def report(label, compute, file=None):
+def report(label, compute):
     """Print the figures that compute() returns, one a line, and return 0; or print on stderr why
     there are none, after label, and return 1. A figure that is not finite gives none."""
     try:
@@ -22,5 +22,5 @@ def report(label, compute, file=None):
         return 1
 
     for name, value in figures:
-        print(f"{name} = {float(value):.10g}", file=file)
+        print(f"{name} = {float(value):.10g}")
     return 0

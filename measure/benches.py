@@ -26,7 +26,7 @@ RIPPLE_BAND = 0.1
 RIPPLE_LIMIT = 2.5e-3
 STEP_PERIODS = 5
 STOPPED_INPUT = 1e-3
-STEP_SETTLE = 6
+OFFSET_STEP_SETTLE = 6
 
 
 def check_alive(name, output, expected):
@@ -135,7 +135,7 @@ def step_response(name, time, output, source, edges, start, skip, count, settle,
     return first, gain, output_offset, source_offset
 
 
-def offset(directory, skip=SKIP, count=COUNT, settle=STEP_SETTLE, step_count=5):
+def offset(directory, skip=SKIP, count=COUNT, settle=OFFSET_STEP_SETTLE, step_count=5):
     record, edges, _, start = chopped_record(directory, "offset.dat", skip)
     time, output, source = record.column("time"), record.column("vout"), record.column("vin")
     # the first point of the transient is its operating point, with the clock held low

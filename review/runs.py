@@ -266,26 +266,21 @@ def overshoot(corners):
     copies = {"nominal": "cells",
               "sense_swapped": (patched_copy(SENSE_FAULT, "overshoot_sense_swapped") / "cells").relative_to(ROOT)}
     copies.update({name: attempt_copy(name, WRONG_STEPS, "overshoot") for name in WRONG_STEPS})
-    jobs = [(bench, corner, case) for corner in corners for case in copies for bench in ("step", "loop")]
-
-    def run(job):
-        bench, corner, case = job
-        try:
-            return simulate(bench, corner, OUT / f"overshoot_{case}_{bench}_{corner}", f"cells={copies[case]}"), None
-        except RunFailed as error:
-            return {}, str(error)
-
-    with ThreadPoolExecutor(RIPPLE_WORKERS) as pool:
-        results = dict(zip(jobs, pool.map(run, jobs)))
+    folder_of = "overshoot_{}_{}_{}".format
+    results = side_by_side({folder_of(case, bench, corner): (bench, corner, [f"cells={copies[case]}"])
+                            for corner in corners for case in copies for bench in ("step", "loop")})
     print("corner  case  overshoot_pct  step_gain  pm_deg  crossover_khz")
     for corner in corners:
         for case in copies:
-            (step, step_failure), (loop, loop_failure) = results[("step", corner, case)], results[("loop", corner, case)]
+            (step, step_failure), (loop, loop_failure) = (results[folder_of(case, bench, corner)]
+                                                          for bench in ("step", "loop"))
             if step_failure or loop_failure:
-                print(f"{corner}  {case}  failed:\n{step_failure or loop_failure}")
+                print(f"{corner}  {case}  failed")
                 continue
             print(f"{corner}  {case}  {step['overshoot_pct']:.3g}  {step['step_gain']:.4g}  {loop['pm_deg']:.4g}  "
                   f"{loop['crossover_khz']:.4g}")
+    if failed := [folder for folder, (_, failure) in results.items() if failure]:
+        raise RunFailed(f"{len(failed)} of {len(results)} runs failed")
 
 
 def crossings(corners):
@@ -338,20 +333,27 @@ def held_offset_copy():
     return folder.relative_to(ROOT)
 
 
-def ripple_runs(jobs):
-    def run(job):
-        bench, corner, defines = job
+def side_by_side(jobs):
+    """Runs at most RIPPLE_WORKERS at once; jobs maps a folder under OUT to (bench, corner, defines), and each
+    folder gets the run's figures and its failure, which is also printed."""
+    def run(folder):
+        bench, corner, defines = jobs[folder]
         try:
-            return simulate(bench, corner, OUT / f"{bench}_{corner}", *defines), None
+            return simulate(bench, corner, OUT / folder, *defines), None
         except RunFailed as error:
             return {}, str(error)
 
     with ThreadPoolExecutor(RIPPLE_WORKERS) as pool:
-        results = dict(zip([job[:2] for job in jobs], pool.map(run, jobs)))
-    for (bench, corner), (_, failure) in results.items():
+        results = dict(zip(jobs, pool.map(run, jobs)))
+    for folder, (_, failure) in results.items():
         if failure:
-            print(f"{bench} at {corner}:\n{failure}", file=sys.stderr)
+            print(f"{folder}:\n{failure}", file=sys.stderr)
     return results
+
+
+def ripple_runs(jobs):
+    results = side_by_side({f"{bench}_{corner}": (bench, corner, defines) for bench, corner, defines in jobs})
+    return {(bench, corner): results[f"{bench}_{corner}"] for bench, corner, _ in jobs}
 
 
 def ripple_line(bench, corner, figures, failure, extra=""):

@@ -395,6 +395,13 @@ def test_project_rows_follow_the_limits_file(project):
     assert "2 of the 6 values of ripple_goal lie outside the project's limits." in words
 
 
+def test_mismatch_draws_are_counted(project):
+    characteristics, quiescent = generated(project)
+    assert ("over 2 mismatch draws at each of three corners for the rows that have them (the same draws at every "
+            "corner)") in " ".join(characteristics.split())
+    assert "over 2 mismatch draws at each corner, the same draws at every corner." in " ".join(quiescent.split())
+
+
 def test_not_measured_row_is_printed(project):
     text, _ = generated(project)
     rows = by_name(table(text))

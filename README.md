@@ -68,7 +68,7 @@ every corner, the supply current and the output ripple.
 | model_agreement, output for 1 mV in | -2 to 2 % | 0.022 % | ss_cold | model against extracted core |
 | offset_stretch (stretch, gates nothing) | -5 to 5 uV | 2.12 uV, met | ff_hot, draw 4 | extracted core |
 | ripple (own), loop running, 10 draws | at most 2.5 mV | 1.13 mV | ss_hot, draw 9 | extracted core |
-| ripple_goal (own, stretch, gates nothing) | at most 1 mV | 1.13 mV, missed by 3 of 50 | ss_hot, draw 9 | extracted core |
+| ripple_goal (own, stretch, gates nothing) | at most 1 mV | 1.13 mV, missed by 3 of 50 values (10 draws at five corners) | ss_hot, draw 9 | extracted core |
 | ripple_settle (own), main bench | 0 to 100 us | 48.8 us | ss_cold | extracted core |
 | step_overshoot (own), chopped 1 mV step | 0 to 5 % | 0.0003 % | ff_hot | extracted core |
 | stopped_clock (own), clock held, rrl high, 10 draws | -3 to 3 mV | -1.50 mV | ff_hot, draw 5 | extracted core |
