@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.averages import period_averages, window  # noqa: E402
+from measure.benches import ENABLE_SWING  # noqa: E402
 from measure.edges import first_edge_after, last_rise, rising_edges, settle_time  # noqa: E402
 from measure.interpolation import crossing  # noqa: E402
 from measure.records import read_record  # noqa: E402
@@ -17,7 +18,6 @@ from measure.records import read_record  # noqa: E402
 import ripple_runs  # noqa: E402
 
 RAMP_TOLERANCE = 1e-3
-ENABLE_SWING = 1.0
 CSENSE = 4e-12
 CINT = 10e-12
 DRIFT_SKIP = 2

@@ -11,12 +11,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, report  # noqa: E402
 from measure.averages import period_averages, window, window_average  # noqa: E402
-from measure.benches import period_ripples  # noqa: E402
+from measure.benches import ENABLE_SWING, period_ripples  # noqa: E402
 from measure.edges import last_rise, rising_edges  # noqa: E402
 from measure.records import read_record  # noqa: E402
 
 GAIN = 100.0
-ENABLE_SWING = 1.0
 FLAG_SWING = 1.0
 RIPPLE_BAND = 0.1
 FINAL_PERIODS = 5
@@ -59,6 +58,14 @@ def periods_from(edges, at, name, needed=PERIODS_AFTER):
         raise MeasureError(f"{name}: {max(len(chosen) - 1, 0)} whole periods after {at * 1e6:.3f} us, "
                            f"{needed} needed")
     return chosen
+
+
+def periods_before(name, edges, at, what):
+    """Rising clock edges that bound the last whole periods before a time."""
+    before = edges[edges <= at][-FINAL_PERIODS - 1:]
+    if len(before) < FINAL_PERIODS + 1:
+        raise MeasureError(f"{name}: {len(before) - 1} whole periods before {what}, {FINAL_PERIODS} needed")
+    return before
 
 
 def chord_ripples(time, values, edges):
@@ -200,9 +207,7 @@ def overdrive(directory):
     enabled = enable_edge(name, time, record.column("rrl"))
     released_before(name, time, rst, enabled, overdriven)
     rises, falls, high = flag_edges(f"{name}: rst", time, rst)
-    before = edges[edges <= overdriven][-FINAL_PERIODS - 1:]
-    if len(before) < FINAL_PERIODS + 1:
-        raise MeasureError(f"{name}: {len(before) - 1} whole periods before the overdrive, {FINAL_PERIODS} needed")
+    before = periods_before(name, edges, overdriven, "the overdrive")
 
     # clipped: output within the headroom of vdd, until it leaves after the release
     headroom = record.column("headroom")
@@ -269,9 +274,7 @@ def ref_step(directory):
     enabled = enable_edge(name, time, record.column("rrl"))
     released_before(name, time, rst, enabled, step)
     rises, _, _ = flag_edges(f"{name}: rst", time, rst)
-    before = edges[edges <= step][-FINAL_PERIODS - 1:]
-    if len(before) < FINAL_PERIODS + 1:
-        raise MeasureError(f"{name}: {len(before) - 1} whole periods before the step, {FINAL_PERIODS} needed")
+    before = periods_before(name, edges, step, "the step")
     vi_before = level(time, vi, before)
 
     # from the period that holds the step; its ripple is the step itself

@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.records import read_figures  # noqa: E402
 from measure.records import read_record  # noqa: E402
+from ripple_figures import CSENSE  # noqa: E402
 CONFIG = "review/review.toml"
 CROSSINGS = "review/crossings.toml"
 FAULT = "tests/faults/divider_unit_dropped.patch"
@@ -60,8 +62,10 @@ DATASHEET = [
 
 # one gate shifted by 1 mV, in a test copy of the input stage
 SHIFTS = {
-    "ncas": ("xncas1 c1n vcn s1 vss", "xncas1 c1n vcn_shifted s1 vss", "vshift vcn_shifted vcn 1m"),
-    "pcas": ("xpcas1 c1 vcp t1 vdd", "xpcas1 c1 vcp_shifted t1 vdd", "vshift vcp_shifted vcp -1m"),
+    "ncas": [("xncas1 c1n vcn s1 vss", "xncas1 c1n vcn_shifted s1 vss"),
+             (".ends input_stage", "vshift vcn_shifted vcn 1m\n.ends input_stage")],
+    "pcas": [("xpcas1 c1 vcp t1 vdd", "xpcas1 c1 vcp_shifted t1 vdd"),
+             (".ends input_stage", "vshift vcp_shifted vcp -1m\n.ends input_stage")],
 }
 
 
@@ -89,17 +93,19 @@ def figure(text):
         return text
 
 
-def shifted_copy(case):
-    folder = OUT / "r1" / case
+def edited_copy(place, edits=()):
+    """A test copy of the cells in a folder under OUT, each (old, new) replacing text found exactly once in them."""
+    folder = OUT / place
     folder.mkdir(parents=True, exist_ok=True)
-    for cell in (ROOT / "cells").glob("*.spice"):
-        text = cell.read_text()
-        if cell.name == "input_stage.spice":
-            old, new, source = SHIFTS[case]
-            if old not in text:
-                sys.exit(f"input_stage.spice has no line starting '{old}'")
-            text = text.replace(old, new).replace(".ends input_stage", f"{source}\n.ends input_stage")
-        (folder / cell.name).write_text(text)
+    texts = {cell.name: cell.read_text() for cell in (ROOT / "cells").glob("*.spice")}
+    for old, new in edits:
+        counts = {name: text.count(old) for name, text in texts.items() if old in text}
+        if sum(counts.values()) != 1:
+            sys.exit(f"the cells hold '{old}' {sum(counts.values())} times, once expected")
+        cell = next(iter(counts))
+        texts[cell] = texts[cell].replace(old, new)
+    for name, text in texts.items():
+        (folder / name).write_text(text)
     return folder.relative_to(ROOT)
 
 
@@ -108,7 +114,7 @@ def r1(corners):
     for corner in corners:
         jobs.append((corner, "nominal", [OUT / f"r1_nominal_{corner}"]))
         for case in SHIFTS:
-            jobs.append((corner, case, [OUT / f"r1_{case}_{corner}", f"cells={shifted_copy(case)}"]))
+            jobs.append((corner, case, [OUT / f"r1_{case}_{corner}", f"cells={edited_copy(f'r1/{case}', SHIFTS[case])}"]))
     with ThreadPoolExecutor(len(jobs)) as pool:
         results = list(pool.map(lambda job: simulate("offset", job[0], *job[2])["vos_uv"], jobs))
     vos = {(corner, case): value for (corner, case, _), value in zip(jobs, results)}
@@ -212,22 +218,9 @@ ATTEMPTS = {
 }
 
 
-def attempt_copy(name, attempts=ATTEMPTS, place="stretch"):
-    folder = OUT / place / name
-    folder.mkdir(parents=True, exist_ok=True)
-    texts = {cell.name: cell.read_text() for cell in (ROOT / "cells").glob("*.spice")}
-    for old, new in attempts.get(name, []):
-        cell = next((cell for cell, text in texts.items() if old in text), None)
-        if cell is None:
-            sys.exit(f"no cell has a line starting '{old}'")
-        texts[cell] = texts[cell].replace(old, new)
-    for cell, text in texts.items():
-        (folder / cell).write_text(text)
-    return folder.relative_to(ROOT)
-
-
 def stretch(corners):
-    sample_offsets(("nominal", *ATTEMPTS), corners, attempt_copy, "stretch")
+    sample_offsets(("nominal", *ATTEMPTS), corners, lambda case: edited_copy(f"stretch/{case}", ATTEMPTS.get(case, [])),
+                   "stretch")
 
 
 def patched_copy(fault, name):
@@ -265,7 +258,7 @@ def overshoot(corners):
     """step_overshoot and the phase margin of the nominal cells and of wrong copies."""
     copies = {"nominal": "cells",
               "sense_swapped": (patched_copy(SENSE_FAULT, "overshoot_sense_swapped") / "cells").relative_to(ROOT)}
-    copies.update({name: attempt_copy(name, WRONG_STEPS, "overshoot") for name in WRONG_STEPS})
+    copies.update({name: edited_copy(f"overshoot/{name}", edits) for name, edits in WRONG_STEPS.items()})
     folder_of = "overshoot_{}_{}_{}".format
     results = side_by_side({folder_of(case, bench, corner): (bench, corner, [f"cells={copies[case]}"])
                             for corner in corners for case in copies for bench in ("step", "loop")})
@@ -313,24 +306,10 @@ RIPPLE_BENCHES = {"d5_clock": ["tt", "ss_cold"], "d5_overdrive": ["tt", "ff_cold
 RIPPLE_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 RIPPLE_WORKERS = 4
 HELD_OFFSET = "ioffset f1 vss 0.3u"
+# The source sits in ripple_loop, where f1 and vss are ports as in opamp. signoff takes only the library cells
+# from $cells and reads opamp through the deck's own include, so a changed opamp.spice would be ignored.
+HELD_OFFSET_EDIT = (".ends ripple_loop", f"{HELD_OFFSET}\n.ends ripple_loop")
 FU_LIMIT_KHZ = 12.0
-
-
-def held_offset_copy():
-    """Cells with 0.3 uA drawn from f1, about 1 mV of held offset.
-
-    The source sits in ripple_loop, where f1 and vss are ports as in opamp. signoff takes only the library
-    cells from $cells and reads opamp through the deck's own include, so a changed opamp.spice would be ignored."""
-    folder = OUT / "d6_cells"
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell in (ROOT / "cells").glob("*.spice"):
-        text = cell.read_text()
-        if cell.name == "ripple_loop.spice":
-            if ".ends ripple_loop" not in text:
-                sys.exit("ripple_loop.spice has no line '.ends ripple_loop'")
-            text = text.replace(".ends ripple_loop", f"{HELD_OFFSET}\n.ends ripple_loop")
-        (folder / cell.name).write_text(text)
-    return folder.relative_to(ROOT)
 
 
 def side_by_side(jobs):
@@ -372,7 +351,7 @@ def d5(corners):
 
 
 def d6(corners):
-    cells = held_offset_copy()
+    cells = edited_copy("d6_cells", [HELD_OFFSET_EDIT])
     results = ripple_runs([("d6_envelope", corner, [f"cells={cells}"]) for corner in corners])
     for (bench, corner), (figures, failure) in results.items():
         netlist = OUT / f"{bench}_{corner}" / "spec" / bench / corner / "cells.spice"
@@ -488,29 +467,15 @@ TIMING_TITLE = "CPU seconds of each run, ngspice included, at most three runs at
 LOOP_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SAMPLES = 10
 SAMPLE_OPTIONS = ("--schematic", "--samples", str(SAMPLES), "-j", "4")
-CSENSE = 4e-12
-RIPPLE_LIMIT_MV = 2.5
-RIPPLE_GOAL_MV = 1.0
+OWN_ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/firmchop.toml").read_text())["spec"]}
+RIPPLE_LIMIT_MV = OWN_ROWS["ripple"]["max"]
+RIPPLE_GOAL_MV = OWN_ROWS["ripple_goal"]["max"]
 
 # one node renamed, every device kept in its place, so that a seed draws the same devices as in the cells
 REWIRES = {
     "follower": ("xrvi vi rst ref vss", "xrvi vi rst vi_open vss"),
     "open_loop": ("xcsa sa out cap_cmim", "xcsa sa ref cap_cmim"),
 }
-
-
-def rewired_copy(case):
-    folder = OUT / "d7" / case
-    folder.mkdir(parents=True, exist_ok=True)
-    old, new = REWIRES[case]
-    for cell in (ROOT / "cells").glob("*.spice"):
-        text = cell.read_text()
-        if cell.name == "ripple_loop.spice":
-            if text.count(old) != 1:
-                sys.exit(f"ripple_loop.spice has {text.count(old)} lines starting '{old}', one expected")
-            text = text.replace(old, new)
-        (folder / cell.name).write_text(text)
-    return folder.relative_to(ROOT)
 
 
 def sample_figures(out, bench, corner):
@@ -551,7 +516,7 @@ def d4(corners):
 
 
 def d7(corners):
-    follower, open_loop = rewired_copy("follower"), rewired_copy("open_loop")
+    follower, open_loop = (edited_copy(f"d7/{case}", [REWIRES[case]]) for case in ("follower", "open_loop"))
     for corner in corners:
         held = sampled("d7_hold", corner, OUT / f"d7_hold_{corner}")
         offsets = sampled("d7_hold", corner, OUT / f"d7_follower_{corner}", f"cells={follower}")
@@ -573,8 +538,9 @@ def d7(corners):
         for sample, (copy, drift, bench) in enumerate(zip(offsets, drifts, closed), 1):
             vos = copy["vos_int_uv"] * 1e-6
             equivalent = drift["equivalent_mv"] * 1e-3
+            # the open-loop figure is 2 Vos_int + dQ / Csense, so dQ is what Vos_int leaves of it
             charge = CSENSE * (equivalent - 2 * vos)
-            predicted = abs(2 * vos + charge / CSENSE)
+            predicted = abs(equivalent)
             rows.append((sample, predicted, bench["ripple_mv"]))
             print(f"{sample}  {vos * 1e6:.2f}  {drift['drift_uv']:.3f}  {equivalent * 1e3:.4f}  {charge * 1e15:.4f}  "
                   f"{predicted * 1e3:.4f}  {bench['ripple_mv']:.4f}  {bench['ripple_mv'] / (predicted * 1e3):.3f}")
