@@ -173,11 +173,11 @@ Chopper switches against the offset stretch row
 
 With switches of 32 um (four fingers of 8 um, 300 Ohm at ss_hot) the stretch row offset_stretch
 was missed on the extracted core by one of 50 values (10 draws at each of five corners), -5.42 uV
-at ss_cold, with a mismatch sigma of about 2.2 uV from those draws and corner means from -0.84 uV (ss_cold) to +1.75 uV (ff_hot). Mismatch kept
-on one group of devices at a time (``make review-mismatch``, tt, schematics, ten samples) gave
-1.38 uV sigma for the cascodes, 0.86 uV for the three choppers and 0.70 uV for the pair, tail,
-sinks and mirror. Three cascode sizings of up to four times the area cut the sigma by at most
-18% on the schematics (design review, S1).
+at ss_cold, with a mismatch sigma of about 2.2 uV from those draws and corner means from -0.84 uV
+(ss_cold) to +1.75 uV (ff_hot). Mismatch kept on one group of devices at a time (``make review-
+mismatch``, tt, schematics, ten samples) gave 1.38 uV sigma for the cascodes, 0.86 uV for the
+three choppers and 0.70 uV for the pair, tail, sinks and mirror. Three cascode sizings of up to
+four times the area cut the sigma by at most 18% on the schematics (design review, S1).
 
 Two further ten-sample runs at tt split the chopper share, each with mismatch kept only on the
 input chopper or only on the fold and load choppers, through a scratch copy of the cells in

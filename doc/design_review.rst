@@ -4,19 +4,20 @@ Design review
 The faults R1 to R7 were found in the plan before any design work, with a failing case worked
 by hand against the specification, the kit's model files and the sign-off command. Each has a
 fix that the plan carries and a test or run that covers it. The rows L1 and L2 cover the drawn
-core, M1 the real-number model, S1 the stretch row, and D4 to D7 the ripple-reduction loop, whose
-plan was reviewed the same way before it was built. The same review found D1 to D3, D8 to D10
-and S2, whose fixes are not built yet; their rows say so and signoff/pending lists them. The runs are ``make review-r1``, ``make
-review-r2``, ``make review-r6``, ``make review-r7``, ``make review-stress``, ``make
-review-fault_model``, ``make review-mismatch``, ``make review-stretch``, ``make review-d4``,
-``make review-d5``, ``make review-d6``, ``make review-d7``, ``make review-states`` and
-``make review-overshoot``
+core, M1 the real-number model, S1 the stretch row, and D4 to D7 the ripple-reduction loop,
+whose plan was reviewed the same way before it was built. The same review found D1 to D3, D8 to
+D10 and S2, whose fixes are not built yet. Their rows say so and signoff/pending lists them.
+
+The runs are ``make review-r1``, ``make review-r2``, ``make review-r6``, ``make review-r7``,
+``make review-stress``, ``make review-fault_model``, ``make review-mismatch``, ``make
+review-stretch``, ``make review-d4``, ``make review-d5``, ``make review-d6``, ``make
+review-d7``, ``make review-states``, ``make review-overshoot`` and ``make review-stopped``
 (``review/runs.py`` on ``review/review.toml``, schematics), ``make crossings`` (on the extracted
 core), ``make ripple`` (the model), the pytest suite, ``signoff run signoff/firmchop.toml`` and
 ``signoff run signoff/core.toml``, all on 2026-12-23 and 2026-12-24. The review runs of R1, R2,
-R5, R7 and D4 to D7 probe devices by their schematic names, so they run on the schematics.
-The runs of R1, R2, R5, M1, S1, L1 and L2 and the loop-gain section were made before the ripple
-loop was added and were not repeated with it. R4, R6 and R7 say what changed with it.
+R5, R7 and D4 to D7 probe devices by their schematic names, so they run on the schematics. The
+runs of R1, R2, R5, M1, S1, L1 and L2 and the loop-gain section were made before the ripple loop
+was added and were not repeated with it. R4, R6 and R7 say what changed with it.
 
 .. list-table::
    :header-rows: 1
@@ -97,39 +98,40 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met on 8 cores in the three runs since the changes below, by 1.7 to 3.7 minutes; not
-       run on 2 cores, where the 194 to 210 CPU min of those runs would take at least 97 to 105
-       minutes, against the 100 of the fix (signoff/pending). 1.06 CPU s per chop period at 1e-4 and 1.55 at 1e-5 (schematics, before the loop); offset 0.284 uV
-       against 0.294 uV. With the drawn core extracted and its fingers merged, the model bench
-       and both circuit faults, the whole of ``.ci/run`` in a fresh clone took 11 min 39 s of wall
-       time and 75 CPU min on 8 cores (at commit 1fef02b, with the earlier 32 um chopper
-       switches). The extraction with one device a finger took 3.6 times the CPU time of the
-       schematic on the main bench, which would have put CI past 30 minutes
-       (doc/design_notes.rst). The ripple loop adds 101 devices to the 170 of the amplifier and
-       its divider, and each time step costs about 1.6 times as much. With the loop, its three
-       new benches and its fault, ``.ci/run`` in a fresh clone with an empty HOME took 29 min 16 s
-       and 199 CPU min (commit 3a84e87), 30 min 58 s and 216 CPU min (1a77dea) and 27 min 53 s
-       and 189 CPU min (41f9b9f), so it went over the budget once. The start-up fault was the
-       longest of the three faults at 7 min 25 s, because the start-up bench ran 200 us after
-       the ramp and then its two held-clock runs at 20 ns and 100 ns steps. That bench now runs
-       140 us after the ramp, which still holds the row's 100 us limit and five settled periods,
-       and its held-clock runs, which have no edges to resolve, step at 100 ns and 1 us:
-       settle_us is unchanged and bias_slow_pct moves by less than 0.00001 percentage points at
-       all five corners, and a corner takes about 78 CPU s instead of 125. The offset bench reads held_uv from the first point
-       of its transient, which is the same operating point (the same value to 15 digits in four
-       draws), instead of solving it twice, and takes the step's gain after 6 periods instead of
-       10, so each draw runs 301 us instead of 321 us. Recomputed on the 50 records of the 41f9b9f
-       run (10 draws at each of five corners), that gain is at most 1.0% lower, which raises vos_uv and held_uv by at most 1% of
-       themselves; of the 25 draws compared one by one with the 4b48dd4 run, the largest change
-       is 0.017 uV (ss_cold, draw 8). With the start-up change alone (commit 1150b94) ``.ci/run`` in a fresh clone took
-       26 min 26 s and 195 CPU min; with both (commit 4b48dd4) 26 min 16 s and 194 CPU min, of
-       which the amplifier's sign-off took 21 min 28 s for its rows and 4 min 37 s for its
-       faults. A third run at commit 071a826, whose changes since 4b48dd4 are documents, took
-       28 min 16 s and 210 CPU min, with an offset draw at 135 CPU s against 119 s in the run
-       before. The same bench took up to a fifth more CPU time in these runs than in the 41f9b9f
-       run (the main bench 123 s against 101 s a corner), so the wall time of a run moves by 2 to
-       3 minutes on this machine with the load of the host, and the margin to 30 minutes is that
-       size.
+     - Met on 8 cores in the five runs since the changes below, by 1.7 to 3.7 minutes. Not run on 2
+       cores, where the 194 to 210 CPU min of those runs would take at least 97 to 105 minutes,
+       against the 100 of the fix (signoff/pending). 1.06 CPU s per chop period at 1e-4 and 1.55 at
+       1e-5 (schematics, before the loop), offset 0.284 uV against 0.294 uV. With the drawn core
+       extracted and its fingers merged, the model bench and both circuit faults, the whole of
+       ``.ci/run`` in a fresh clone took 11 min 39 s of wall time and 75 CPU min on 8 cores (at
+       commit 1fef02b, with the earlier 32 um chopper switches). The extraction with one device a
+       finger took 3.6 times the CPU time of the schematic on the main bench, which would have put
+       CI past 30 minutes (doc/design_notes.rst). The ripple loop adds 101 devices to the 170 of the
+       amplifier and its divider, and each time step costs about 1.6 times as much. With the loop,
+       its three new benches and its fault, ``.ci/run`` in a fresh clone with an empty HOME took 29
+       min 16 s and 199 CPU min (commit 3a84e87), 30 min 58 s and 216 CPU min (1a77dea) and 27 min
+       53 s and 189 CPU min (41f9b9f), so it went over the budget once. The start-up fault was the
+       longest of the three faults at 7 min 25 s, because the start-up bench ran 200 us after the
+       ramp and then its two held-clock runs at 20 ns and 100 ns steps. That bench now runs 140 us
+       after the ramp, which still holds the row's 100 us limit and five settled periods, and its
+       held-clock runs, which have no edges to resolve, step at 100 ns and 1 us. settle_us is
+       unchanged, bias_slow_pct moves by less than 0.00001 percentage points at all five corners,
+       and a corner takes about 78 CPU s instead of 125. The offset bench reads held_uv from the
+       first point of its transient, which is the same operating point (the same value to 15 digits
+       in four draws), instead of solving it twice, and takes the step's gain after 6 periods
+       instead of 10, so each draw runs 301 us instead of 321 us. Recomputed on the 50 records of
+       the 41f9b9f run (10 draws at each of five corners), that gain is at most 1.0% lower, which
+       raises vos_uv and held_uv by at most 1% of themselves. Of the 25 draws compared one by one
+       with the 4b48dd4 run, the largest change is 0.017 uV (ss_cold, draw 8). With the start-up
+       change alone (commit 1150b94) ``.ci/run`` in a fresh clone took 26 min 26 s and 195 CPU min,
+       and with both (commit 4b48dd4) 26 min 16 s and 194 CPU min, of which the amplifier's sign-off
+       took 21 min 28 s for its rows and 4 min 37 s for its faults. Three more runs, whose changes
+       since 4b48dd4 are documents and review runs, took 28 min 16 s and 210 CPU min (071a826), 27
+       min 27 s and 203 CPU min (566097c) and 27 min 03 s and 201 CPU min (5aac886), with an offset
+       draw at 135 CPU s in the first of them against 119 s at 4b48dd4. The same bench took up to a
+       fifth more CPU time in these runs than in the 41f9b9f run (the main bench 123 s against 101 s
+       a corner), so the wall time of a run moves by 2 to 3 minutes on this machine with the load of
+       the host, and the margin to 30 minutes is that size.
    * - R7
      - gm1 falls to about 267 uS at ss_hot with rppd at wcs, and small sinks add flicker at
        200 kHz, so the noise closes at 18 to 21 nV/rtHz.
@@ -153,10 +155,11 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        At tt on the schematics the model's gain moves from 99.992 to 90.993 and the transistors'
        from 100.01 to 91.014, so model_agreement holds at -0.022% and -0.023%.
    * - S1
-     - The stretch row offset_stretch (at most 5 uV) was missed on the extracted core by one
-       of 50 values (10 draws at each of five corners), -5.42 uV at ss_cold, draw 2, with switches of 32 um in every chopper. The
-       offset there was a corner term (-0.84 uV at ss_cold to 1.75 uV at ff_hot, the same in
-       every sample) plus a mismatch term of 2.2 uV sigma (from the same 10 draws).
+     - The stretch row offset_stretch (at most 5 uV) was missed on the extracted core by one of 50
+       values (10 draws at each of five corners), -5.42 uV at ss_cold, draw 2, with switches of 32
+       um in every chopper. The offset there was a corner term (-0.84 uV at ss_cold to 1.75 uV at
+       ff_hot, the same in every sample) plus a mismatch term of 2.2 uV sigma (from the same 10
+       draws).
      - low (gates nothing)
      - Switches of 8 um in all three choppers (doc/design_notes.rst). The fold and load switches
        put their channel charge onto the cascode sources, where its mismatch is not chopped, and
@@ -188,13 +191,12 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
      - ``tests/test_matching.py`` extracts the drawn GDS with KLayout and compares the gate
        centroids of each pair. The offset row on the extracted core under mismatch.
      - Met. The pair's two sides, the cascodes and the mirror have the same gate centroid to the
-       nanometre, so a linear gradient in any direction cancels in them. The sinks' centroids
-       meet in y and lie 0.165 um apart in x, because each side has an odd 63 fingers. A
-       gradient of 1 mV of threshold per mm along x then leaves 0.17 uV between the sinks, against
-       0.12 mV sigma of random threshold mismatch between them. The
-       chopper's four gates are mirror images about its axis. The offset row on the extracted
-       core gave at most 5.4 uV over 10 draws at each of five corners (limit 25 uV). The test finds the planted quad
-       fault (a 2.96 um centroid shift).
+       nanometre, so a linear gradient in any direction cancels in them. The sinks' centroids meet
+       in y and lie 0.165 um apart in x, because each side has an odd 63 fingers. A gradient of 1 mV
+       of threshold per mm along x then leaves 0.17 uV between the sinks, against 0.12 mV sigma of
+       random threshold mismatch between them. The chopper's four gates are mirror images about its
+       axis. The offset row on the extracted core gave at most 5.4 uV over 10 draws at each of five
+       corners (limit 25 uV). The test finds the planted quad fault (a 2.96 um centroid shift).
    * - L2
      - One drain strip of the input quad drawn to the other folding node gives two ga fingers on
        f2. DRC passes and the offset bench cannot tell it from mismatch.
@@ -236,7 +238,8 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
      - ``make review-d5`` on the schematics: the clock held low for 20 periods and restarted
        (tt, ss_cold), a 0.5 ms overdrive of 50 mV and its release (tt, ff_cold), a 100 mV step of
        ref and the source in 100 ns (tt, ss_hot). The row stopped_clock in ``signoff run
-       signoff/firmchop.toml``.
+       signoff/firmchop.toml``, and ``make review-stopped``: that row's bench at tt, ten draws,
+       on the cells and on two wrong copies.
      - Met for the clock and the overdrive, partly met for the ref step. The reset comes 3.7
        periods after the last clock edge at tt and 4.3 at ss_cold, vi moves 0.6 and 0.8 mV before
        it, and after the restart the ripple is back at its own 0.22 and 0.13 mV within 40 us,
@@ -250,7 +253,12 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        the output's own dip of 87 mV below ref reaches only the sense capacitor on out, kicks vi
        by 35 mV and leaves 13.4 (tt) and 10.5 mV (ss_hot) of ripple that settles in 134 and
        219 us, against 1.6 mV with the loop off. Any fast output step of that size does the
-       same, and the datasheet says so.
+       same, and the datasheet says so. With the integrator's reset tied to vss in place of ref,
+       which leaves Gm4's whole tail on one folding node as a walked-off integrator would, every
+       draw fails stopped_clock, at 3.16 to 5.24 mV against 3 mV, while the cells as built give
+       at most 1.18 mV. With no clock-loss reset at all every draw stays within 8 uV of the cells
+       as built, because 1 ms holds no leakage walk, so the row does not show that reset
+       (signoff/pending).
    * - D6
      - gm4 of 17 uS with 2 pF and 10 pF gives fu of 22.5 kHz, a correction of 0.7 to 0.9 a
        period, and settling that does not fit the window. The held path is negative in both
@@ -264,16 +272,19 @@ loop was added and were not repeated with it. R4, R6 and R7 say what changed wit
        The rows ripple_settle and step_overshoot at every corner, and the planted fault
        ``tests/faults/sense_chopper_swapped.patch``, which swaps the sense chopper's outputs so
        that the loop's sign is inverted.
-     - Met. fu is 8.4 kHz at tt, 7.0 (ss_cold), 6.5 (ss_hot), 10.8 (ff_cold) and 9.9 kHz
-       (ff_hot), from a ripple ratio of 0.77 a period at tt, 0.82 at ss_hot and 0.71 at
-       ff_cold. The envelope falls from 27.6 mV to within 10% of its final 0.06 to 0.46 mV in 104
-       (ff_cold) to 204 us (ss_hot). With Gm4 2 um long, fu was 14.5 kHz at ff_cold and 13.5 kHz
-       at ff_hot (doc/design_notes.rst). In the sign-off run ripple_settle is 28.8 to 48.8 us and
-       the overshoot at most 0.0003%. With the planted fault the ripple runs away and ends at 84
-       to 222 mV, so ripple_settle prints its lower bound of 234.75 us at every corner, and
-       ``signoff`` counts the fault as caught. The row step_overshoot catches none of the wrong
-       circuits tried (``make review-overshoot``, schematics, tt): 0.0003% for the cells as built,
-       0.0024% with the sense chopper's outputs swapped, 0.00004% with Gm4 at four times its
+     - Met. fu is 8.4 kHz at tt, 7.0 (ss_cold), 6.5 (ss_hot), 10.8 (ff_cold) and 9.9 kHz (ff_hot),
+       from a ripple ratio of 0.77 a period at tt, 0.82 at ss_hot and 0.71 at ff_cold. The envelope
+       falls from 27.6 mV to within 10% of its final 0.06 to 0.46 mV in 104 (ff_cold) to 204 us
+       (ss_hot). With Gm4 2 um long, fu was 14.5 kHz at ff_cold and 13.5 kHz at ff_hot
+       (doc/design_notes.rst). In the sign-off run ripple_settle is 28.8 to 48.8 us and the
+       overshoot at most 0.0003%. With the planted fault the ripple runs away and ends at 84 to 222
+       mV, so ripple_settle prints its lower bound of 234.75 us at every corner, and ``signoff``
+       counts the fault as caught. The figure gives its lower bound for a ripple that ends above the
+       ripple row's 2.5 mV. Without that rule the fault's records of the fresh-clone CI run at
+       5aac886 settle at 98.7 us (ff_cold) to 183.7 us (ss_cold) and still grow at ss_hot, so the
+       row would still fail at four of the five corners. The row step_overshoot catches none of the
+       wrong circuits tried (``make review-overshoot``, schematics, tt): 0.0003% for the cells as
+       built, 0.0024% with the sense chopper's outputs swapped, 0.00004% with Gm4 at four times its
        tail current and width, and 0.000004% with the Miller capacitors at a sixteenth of their
        area, whose phase margin is still 77.8 deg at a 294 kHz crossover. The per-period averages
        remove the main loop's own ringing, and the ripple loop does not act on a dc step, so no

@@ -1,4 +1,4 @@
-"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model|characterise|mismatch|stretch|d5|d6|d4|d7|states|overshoot."""
+"""Design review runs: python3 review/runs.py r1|r2|r6|r7|stress|crossings|fault_model|characterise|mismatch|stretch|d5|d6|d4|d7|states|overshoot|stopped."""
 
 import argparse
 import re
@@ -274,6 +274,33 @@ def overshoot(corners):
                   f"{loop['crossover_khz']:.4g}")
     if failed := [folder for folder, (_, failure) in results.items() if failure]:
         raise RunFailed(f"{len(failed)} of {len(results)} runs failed")
+
+
+# circuits that a designer could get wrong around a stopped clock: the integrator reset to a rail, which leaves
+# Gm4's whole tail on one folding node as a walked-off integrator would, and no clock-loss reset at all
+WRONG_STOPS = {
+    "reset_to_vss": [("xrvi vi rst ref vss", "xrvi vi rst vss vss")],
+    "no_clock_loss": [("xnra2 runa losta vss vss", "xnra2 runa vss vss vss"),
+                      ("xnra3 runa lostb vss vss", "xnra3 runa vss vss vss"),
+                      ("xpra2 runa2 losta runa1 vdd", "xpra2 runa2 vss runa1 vdd"),
+                      ("xpra3 runa lostb runa2 vdd", "xpra3 runa vss runa2 vdd")],
+}
+
+
+def stopped(corners):
+    """stopped_clock over ten draws of the nominal cells and of wrong copies, against the row's limits."""
+    copies = {"nominal": "cells"}
+    copies.update({name: edited_copy(f"stopped/{name}", edits) for name, edits in WRONG_STOPS.items()})
+    row = OWN_ROWS["stopped_clock"]
+    print("corner  case  worst_uv  draw  verdict  stopped_uv of draws 1 to 10")
+    for corner in corners:
+        for case, cells in copies.items():
+            values = [figures["stopped_uv"] for figures in sampled("stopped", corner, OUT / f"stopped_{case}_{corner}",
+                                                                    f"cells={cells}")]
+            worst = max(range(len(values)), key=lambda index: abs(values[index]))
+            verdict = "met" if all(row["min"] <= value <= row["max"] for value in values) else "fails"
+            print(f"{corner}  {case}  {values[worst]:.1f}  {worst + 1}  {verdict}  "
+                  + " ".join(f"{value:.1f}" for value in values))
 
 
 def crossings(corners):
@@ -604,7 +631,8 @@ if __name__ == "__main__":
             "mismatch": (mismatch, ["tt"]), "stretch": (stretch, ["ss_cold", "ff_hot"]),
             "characterise": (characterise, CHARACTERISE_CORNERS),
             "d4": (d4, LOOP_CORNERS), "d7": (d7, ["tt"]), "states": (states, LOOP_CORNERS),
-            "d5": (d5, None), "d6": (d6, RIPPLE_CORNERS), "overshoot": (overshoot, ["tt"])}
+            "d5": (d5, None), "d6": (d6, RIPPLE_CORNERS), "overshoot": (overshoot, ["tt"]),
+            "stopped": (stopped, ["tt"])}
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=runs)
     parser.add_argument("--corner", action="append", help="in place of the run's own corners")

@@ -74,12 +74,16 @@ every corner, the supply current and the output ripple.
 | stopped_clock (own), clock held, rrl high, 10 draws | -3 to 3 mV | -1.50 mV | ff_hot, draw 5 | extracted core |
 
 The rows marked (own) are the project's, for the ripple loop, and their limits are the project's.
-The loop raised the supply current at tt by 6.2 uA (178.7 uA before it) and the noise at ss_hot by
-1.55 nV/rtHz in root sum of squares (`make review-r7`, schematics). All three planted circuit
-faults are caught in the same run: the start-up device's gate on vbn fails startup, a unit dropped
-from the divider fails function while the model's gain follows it (`make review-fault_model`,
-doc/design_review.rst, M1), and the sense chopper's outputs swapped make the loop positive
-feedback, whose ripple ends above 100 mV and fails ripple_settle with its lower bound.
+The loop raised the supply current at tt by 6.2 uA, from the 178.7 uA of the sign-off run of
+2026-12-23 without it (extracted core, the results of the README at commit 5cec88a), and added
+1.55 nV/rtHz in root sum of squares to the noise at ss_hot (`make review-r7`, schematics). All
+three planted circuit faults are caught in the same run: the start-up device's gate on vbn fails
+startup, a unit dropped from the divider fails function while the model's gain follows it (`make
+review-fault_model`, doc/design_review.rst, M1), and the sense chopper's outputs swapped make the
+loop positive feedback, whose ripple ends above 100 mV and fails ripple_settle with its lower
+bound. The row stopped_clock fails in every one of ten draws at tt, at 3.16 to 5.24 mV, with the
+integrator's reset tied to vss in place of ref (`make review-stopped`, schematics), but it does
+not see a missing clock-loss reset (signoff/pending).
 
 The drawn cells are signed off alone by `signoff run signoff/core.toml` (same date), whose
 verdict was SIGNOFF PASS: zero DRC errors, LVS matched, both rows met at every corner, and the
@@ -149,7 +153,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 | `make extract` | extracts the drawn cells with `signoff extract` and merges their fingers into build/merged/ |
 | `make layout-pictures` | writes doc/chopper.png and doc/input_stage.png |
 | `make bench BENCH=offset CORNER=ss_hot` | one bench at one corner |
-| `make review-r1` (r2, r6, r7, stress, fault_model, mismatch, stretch, d4, d5, d6, d7, states, overshoot) | a design review run on the schematics |
+| `make review-r1` (r2, r6, r7, stress, fault_model, mismatch, stretch, d4, d5, d6, d7, states, overshoot, stopped) | a design review run on the schematics |
 | `make crossings` | the corner crossings on the extracted core, outside CI |
 | `make characterise` | the datasheet figures (input currents, common-mode range, CMRR, PSRR) on the extracted core, outside CI, into doc/generated/characterisation.rst |
 | `make datasheet` | the datasheet's tables and curves from the last sign-off run |
@@ -173,9 +177,12 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 
 signoff/pending lists what is not met, one row each with its reason, and CI prints it ("none"
 when it is empty). Every row of the specification is met. The open items are the ripple loop's
-stretch row ripple_goal, the ripple that a fast output step leaves, the stopped-clock figure taken
-after a transient because its operating point does not converge at the cold corners, the model's
-missing ripple loop, the characterisation tables, which predate the loop, a long run of the
-integrator's common-mode hold, and the row step_overshoot, which no wrong circuit tried so far
-fails. A whole `.ci/run` in a fresh clone took 26 min 16 s on 8 cores at commit 4b48dd4 and
-28 min 16 s at 071a826, whose changes are documents (doc/design_review.rst, R6).
+stretch row ripple_goal, the ripple that a fast output step leaves, the stopped-clock figure
+taken after a transient because its operating point does not converge at the cold corners, the
+model's missing ripple loop, the characterisation tables, which predate the loop, a long run of
+the integrator's common-mode hold, and the row step_overshoot, which no wrong circuit tried so
+far fails. The cells that are not drawn yet (core, ripple_loop, class_ab_control, output_stage,
+bias, divider, opamp and firmchop) and the faults of the design review whose fixes are not built
+(D1 to D3, D8 to D10 and S2) are listed as well, and so is a CI run on 2 cores. Five runs of
+`.ci/run` in a fresh clone between commits 1150b94 and 5aac886 took 26 min 16 s to 28 min 16 s on
+8 cores (doc/design_review.rst, R6).
