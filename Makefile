@@ -11,7 +11,7 @@ setup:
 
 # drawn core, GDS in build/gds
 layout:
-	$(KLAYOUT_PYTHON) layout/core.py build/gds
+	$(KLAYOUT_PYTHON) layout/build.py build/gds
 
 # extracted core with its parallel fingers merged, in build/merged
 extract: layout
@@ -21,7 +21,7 @@ extract: layout
 
 # pictures of the drawn cells for the documents, committed
 layout-pictures:
-	$(KLAYOUT_PYTHON) layout/core.py --pictures doc
+	$(KLAYOUT_PYTHON) layout/build.py --pictures doc
 
 # main figures of the amplifier at the typical corner
 typical: setup extract

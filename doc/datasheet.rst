@@ -338,7 +338,7 @@ Ripple filtering
 Layout
 ------
 
-The core is drawn by layout/core.py with the kit's PCells. The input pair is a common-centroid
+The core is drawn by the scripts under layout/ with the kit's PCells. The input pair is a common-centroid
 quad ABBA ABBA ABBA ABBA with dummies in an n-well of its own, the sinks are interdigitated in
 seven rows, and the chopper is mirror-symmetric. ``signoff run signoff/core.toml`` signs the two
 drawn cells off alone, with zero DRC errors, an LVS match and their function rows at every

@@ -21,9 +21,9 @@ INPUT_STAGE = [
 SWITCHES = {"straight": ({"a", "ya"}, {"b", "yb"}), "crossed": ({"a", "yb"}, {"b", "ya"})}
 
 
-def fingers(core, folder, cell):
+def fingers(build, folder, cell):
     assert shutil.which(PYTHON), f"no KLayout interpreter at {PYTHON}"
-    drawn = subprocess.run([PYTHON, str(core), str(folder), cell], capture_output=True, text=True,
+    drawn = subprocess.run([PYTHON, str(build), str(folder), cell], capture_output=True, text=True,
                            timeout=120)
     assert drawn.returncode == 0, drawn.stderr
     gds = folder / f"{cell}.gds"
@@ -112,25 +112,23 @@ def report(problems, lines):
 
 
 def test_input_stage(tmp_path):
-    problems, lines = input_stage_problems(fingers(ROOT / "layout/core.py", tmp_path, "input_stage"))
+    problems, lines = input_stage_problems(fingers(ROOT / "layout/build.py", tmp_path, "input_stage"))
     print(report(problems, lines))
     assert not problems, report(problems, lines)
 
 
 def test_chopper(tmp_path):
-    problems, lines = chopper_problems(fingers(ROOT / "layout/core.py", tmp_path, "chopper"))
+    problems, lines = chopper_problems(fingers(ROOT / "layout/build.py", tmp_path, "chopper"))
     print(report(problems, lines))
     assert not problems, report(problems, lines)
 
 
 def test_quad_fault_is_found(tmp_path):
-    core = tmp_path / "layout/core.py"
-    core.parent.mkdir()
-    shutil.copy(ROOT / "layout/core.py", core)
+    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
     fault = ROOT / "tests/faults/quad_drain_on_f2.patch"
     patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], capture_output=True, text=True,
                              timeout=30)
     assert patched.returncode == 0, patched.stdout + patched.stderr
 
-    problems, lines = input_stage_problems(fingers(core, tmp_path / "gds", "input_stage"))
+    problems, lines = input_stage_problems(fingers(tmp_path / "layout/build.py", tmp_path / "gds", "input_stage"))
     assert ("pair", "centroid") in {item[:2] for item in problems}, report(problems, lines)
