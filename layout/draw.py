@@ -1,5 +1,6 @@
 """Shared drawing helpers of firmchop's drawn cells, in um, on the kit's PCells."""
 
+import importlib
 import os
 import sys
 
@@ -58,6 +59,14 @@ def new_layout():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     return layout
+
+
+def subcell(layout, name):
+    """The drawn cell of that name in this layout, drawn by its own module on first use."""
+    cell = layout.cell(name)
+    if cell is None:
+        cell = importlib.import_module(name).draw(layout).cell
+    return cell
 
 
 def write(drawing, folder):
