@@ -13,7 +13,8 @@ import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.label": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.label": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal3.label": (30, 25), "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "Metal3.label": (30, 25), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.label": (50, 25), "Via4": (66, 0),
+    "Metal5": (67, 0), "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
 }
 
 

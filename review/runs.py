@@ -224,10 +224,11 @@ def stretch(corners):
 
 
 def patched_copy(fault, name):
-    """The cells with a planted fault's patch applied, in a folder of their own."""
+    """The cells and the drawings with a planted fault's patch applied, in a folder of their own."""
     folder = OUT / name
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(ROOT / "cells", folder / "cells")
+    shutil.copytree(ROOT / "layout", folder / "layout", ignore=shutil.ignore_patterns("__pycache__"))
     with open(ROOT / fault) as patch:
         subprocess.run(["patch", "-s", "-p1", "-d", str(folder)], stdin=patch, check=True)
     return folder

@@ -1,7 +1,8 @@
-"""Lists the MOS fingers of a drawn cell as JSON: $PYTHON_EXE tests/gate_centres.py GDS."""
+"""Lists the MOS fingers of a drawn cell as JSON: $PYTHON_EXE tests/gate_centres.py GDS; with --resistors, its rppd units."""
 
 import json
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -60,7 +61,24 @@ def extract(path):
     return fingers
 
 
+def resistors(path):
+    """The rppd units of the top cell: centre, drawn w and l in um, and the nets of their two ends."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+    import wire_shapes
+
+    layout, cell, l2n, regions = wire_shapes.extract(path)
+    found = []
+    for unit, body in zip(wire_shapes.units(layout, cell, l2n, regions), wire_shapes.bodies(layout, cell)):
+        centre = body.center()
+        found.append({"x": centre.x / 1000, "y": centre.y / 1000, "w": unit["w"] / 1000, "l": unit["l"] / 1000,
+                      "nets": sorted(end["net"].expanded_name() for end in unit["ends"])})
+    return found
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: gate_centres.py GDS")
-    json.dump(extract(sys.argv[1]), sys.stdout, indent=0)
+    if len(sys.argv) == 3 and sys.argv[1] == "--resistors":
+        json.dump(resistors(sys.argv[2]), sys.stdout, indent=0)
+    elif len(sys.argv) == 2:
+        json.dump(extract(sys.argv[1]), sys.stdout, indent=0)
+    else:
+        sys.exit("usage: gate_centres.py [--resistors] GDS")
