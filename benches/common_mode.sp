@@ -19,16 +19,16 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save out ref vdd
-save @n.xdut.xamp.xstage.xtail.nsg13_hv_pmos[vds] @n.xdut.xamp.xstage.xtail.nsg13_hv_pmos[vdss]
-save @n.xdut.xamp.xstage.xpa1.nsg13_hv_pmos[vds] @n.xdut.xamp.xstage.xpa1.nsg13_hv_pmos[vdss]
-save @n.xdut.xamp.xstage.xpb1.nsg13_hv_pmos[vds] @n.xdut.xamp.xstage.xpb1.nsg13_hv_pmos[vdss]
+save @n.xdut.xamp.xcore.xstage.xtail.nsg13_hv_pmos[vds] @n.xdut.xamp.xcore.xstage.xtail.nsg13_hv_pmos[vdss]
+save @n.xdut.xamp.xcore.xstage.xpa1.nsg13_hv_pmos[vds] @n.xdut.xamp.xcore.xstage.xpa1.nsg13_hv_pmos[vdss]
+save @n.xdut.xamp.xcore.xstage.xpb1.nsg13_hv_pmos[vds] @n.xdut.xamp.xcore.xstage.xpb1.nsg13_hv_pmos[vdss]
 op
 let top = v(vdd)
 dc vref 0 $&top 0.02
 let vcm = v(ref)
-let tail = abs(@n.xdut.xamp.xstage.xtail.nsg13_hv_pmos[vds]) - @n.xdut.xamp.xstage.xtail.nsg13_hv_pmos[vdss]
-let pair_a = abs(@n.xdut.xamp.xstage.xpa1.nsg13_hv_pmos[vds]) - @n.xdut.xamp.xstage.xpa1.nsg13_hv_pmos[vdss]
-let pair_b = abs(@n.xdut.xamp.xstage.xpb1.nsg13_hv_pmos[vds]) - @n.xdut.xamp.xstage.xpb1.nsg13_hv_pmos[vdss]
+let tail = abs(@n.xdut.xamp.xcore.xstage.xtail.nsg13_hv_pmos[vds]) - @n.xdut.xamp.xcore.xstage.xtail.nsg13_hv_pmos[vdss]
+let pair_a = abs(@n.xdut.xamp.xcore.xstage.xpa1.nsg13_hv_pmos[vds]) - @n.xdut.xamp.xcore.xstage.xpa1.nsg13_hv_pmos[vdss]
+let pair_b = abs(@n.xdut.xamp.xcore.xstage.xpb1.nsg13_hv_pmos[vds]) - @n.xdut.xamp.xcore.xstage.xpb1.nsg13_hv_pmos[vdss]
 let vout = v(out) - v(ref)
 wrdata common_mode.dat vcm vdd tail pair_a pair_b vout
 .endc

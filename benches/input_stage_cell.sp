@@ -24,14 +24,14 @@ set num_threads=1
 option reltol=1e-6 vntol=1e-8 abstol=1e-12
 op
 let gp0 = v(xdut.xamp.gp)
-let input0 = v(xdut.xamp.ga) - v(xdut.xamp.gb)
+let input0 = v(xdut.xamp.xcore.ga) - v(xdut.xamp.xcore.gb)
 set gp0 = "$&gp0"
 set input0 = "$&input0"
 alterparam vin=1m
 reset
 op
 let delta_gp = v(xdut.xamp.gp) - $gp0
-let delta_input = v(xdut.xamp.ga) - v(xdut.xamp.gb) - $input0
+let delta_input = v(xdut.xamp.xcore.ga) - v(xdut.xamp.xcore.gb) - $input0
 let gain_db = db(abs(delta_gp / delta_input))
 echo "gain_db = $&gain_db"
 let delta_input_uv = delta_input * 1e6

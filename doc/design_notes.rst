@@ -9,8 +9,9 @@ Folded branch short of its current
 
 With 12 units in each sink, the folded branches carried 10.3 uA instead of 12 uA, and gp sat
 39 mV away from c1 at tt. The sinks sit at 0.33 V, where they carry about 4% less than the
-vbn unit, whose drain is at its gate. The sinks now have 12.5 units, which brings the branch
-to 11.8 uA and the imbalance under 15 mV at every corner.
+vbn unit, whose drain is at its gate. The sinks now have 12.6 units (63 fingers of 5.5 um
+against 5 in a unit), which brings the branch to 11.8 uA and the imbalance under 15 mV at
+every corner.
 
 NMOS unit fingers wider than the model's range
 ----------------------------------------------

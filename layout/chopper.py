@@ -26,12 +26,12 @@ CHOP_SWITCHES = (  # column: centre, side (-1 drawn mirrored), input, output, NM
 CHOP_DRIVER = (  # inverter: origin, side, NMOS w, PMOS w, PMOS fingers, input, output
     ("in", -9.2, -1, 1.0, 3.0, 1, "ck", "ck_inv"),
     ("buf", -7.2, -1, 1.0, 3.0, 1, "ck_inv", "ck_buf"),
-    ("pre1", -5.2, -1, 1.0, 3.0, 1, "ck_buf", "drive1"),
+    ("pre1", -5.2, -1, 0.3, 0.9, 1, "ck_buf", "drive1"),
     ("latch1", -3.2, -1, 0.5, 1.5, 1, "drive2", "drive1"),
     ("out1", -0.6, -1, 4.0, 12.0, 2, "drive1", "phase1"),
     ("out2", 0.6, 1, 4.0, 12.0, 2, "drive2", "phase2"),
     ("latch2", 3.2, 1, 0.5, 1.5, 1, "drive1", "drive2"),
-    ("pre2", 5.2, 1, 1.0, 3.0, 1, "ck_inv", "drive2"),
+    ("pre2", 5.2, 1, 0.3, 0.9, 1, "ck_inv", "drive2"),
 )
 # heights: driver ntap, driver PMOS tops, driver NMOS bottoms, ptap, switch NMOS, switch PMOS, ntap
 CHOP_Y = {"ntap_driver": 0.7, "driver_p": 8.5, "driver_n": 12.7, "ptap": 17.3, "switch_n": 19.0,

@@ -14,7 +14,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.label": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.label": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
     "Metal3.label": (30, 25), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.label": (50, 25), "Via4": (66, 0),
-    "Metal5": (67, 0), "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "Metal5": (67, 0), "Metal5.label": (67, 25), "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
 }
 
 
@@ -68,6 +68,23 @@ def subcell(layout, name):
     if cell is None:
         cell = importlib.import_module(name).draw(layout).cell
     return cell
+
+
+def labels(cell):
+    """The cell's own port labels: {text: (x, y, layer name)} in um, the first of each text."""
+    layout = cell.layout()
+    names = {spec: name[:-len(".label")] for name, spec in LAYERS.items() if name.endswith(".label")}
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        name = names.get((info.layer, info.datatype))
+        if name is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                found.setdefault(shape.text.string, (point.x * layout.dbu, point.y * layout.dbu, name))
+    return found
 
 
 def write(drawing, folder):

@@ -1,6 +1,6 @@
 """Drawn input stage: the input quad, sinks, cascodes and mirror of the folded cascode."""
 
-from draw import DIFFUSION_GAP, Drawing, MosRow, edge_stub, row_extent
+from draw import DIFFUSION_GAP, Drawing, MosRow, edge_stub, microns, row_extent
 
 
 def sink_row(drain):
@@ -31,14 +31,30 @@ def split_groups(pattern, nets, dummy):
     return groups
 
 
+def guard_ring(drawing, x1, y1, x2, y2, sink):
+    """A p+ ring tied to vss around the well (x1, y1, x2, y2), joined to the tap of the sink row below it."""
+    gap, width = 0.62, 0.6
+    left, bottom, right, upper = x1 - gap - width, y1 - gap - width, x2 + gap, y2 + gap
+    for y in (bottom, upper):
+        drawing.pcell("ptap1", left, y, w=microns(right + width - left), l=microns(width))
+    for x in (left, right):
+        drawing.pcell("ptap1", x + width, bottom + width, rotation=1, w=microns(upper - bottom - width), l=microns(width))
+        drawing.rect("Metal1", x + 0.17, bottom + 0.17, x + width - 0.17, upper + width - 0.17)
+
+    # down the left side to the sink row's tap
+    drawing.rect("Metal1", left + 0.17, sink.tap_metal[0], left + width - 0.17, bottom + 0.43)
+    drawing.rect("Metal1", left + 0.17, sink.tap_metal[0], sink.tap_x[0] + 0.3, sink.tap_metal[1])
+
+
 def draw(layout):
     drawing = Drawing(layout, "input_stage")
     sink_x = 3.5
     f1_x, f2_x = 0.4, 1.9
     ncas_y = 2.15
     sink_y = [ncas_y + 12.7 + 8.2 * index for index in range(7)]
-    pmos_y = sink_y[-1] + 9.85
+    pmos_y = sink_y[-1] + 10.85
     top = pmos_y + 11.2
+    edge = top + 1.6
 
     # sinks by rows, f1 f2 f2 (both) f1 f1 f2 from the bottom
     # 63 fingers a side need one drain at a diffusion end, so the centre row ends on drains and its
@@ -115,9 +131,10 @@ def draw(layout):
     quad.cover("pSD", 0.18, 0.4)
     quad_well = (quad.x1 - 1.0, quad.x2 + 1.0)
     drawing.rect("NWell", quad_well[0], pmos_y - 2.4, quad_well[1], top)
-    edge_stub(drawing, "ga", quad.bars["ga"][1] + 0.13, quad.bars["ga"][0], top, "Metal1")
-    drawing.rect("Metal3", quad.bars["ga"][1] + 0.03, quad.bars["gb"][0], quad.bars["ga"][1] + 0.23, top)
-    edge_stub(drawing, "gb", quad.bars["gb"][1] + 0.13, quad.bars["gb"][0], top, "Metal1")
+    guard_ring(drawing, quad_well[0], pmos_y - 2.4, quad_well[1], top, sinks[-1])
+    edge_stub(drawing, "ga", quad.bars["ga"][1] + 0.13, quad.bars["ga"][0], edge, "Metal1")
+    drawing.rect("Metal3", quad.bars["ga"][1] + 0.03, quad.bars["gb"][0], quad.bars["ga"][1] + 0.23, edge)
+    edge_stub(drawing, "gb", quad.bars["gb"][1] + 0.13, quad.bars["gb"][0], edge, "Metal1")
 
     # tail, mirror and pmos cascodes share the vdd well
     tail_strips = ["vdd"]
@@ -143,14 +160,14 @@ def draw(layout):
                tracks={"tail": 5.0}, tap_span=span)
     track = quad.buses["tail"][0]
     drawing.rect("Metal2", quad.buses["tail"][2], track - 0.1, tail.buses["tail"][1], track + 0.1)
-    edge_stub(drawing, "vbp", (tail.x1 + tail.x2) / 2, tail.bars["vbp"][0], top, "Metal1")
+    edge_stub(drawing, "vbp", (tail.x1 + tail.x2) / 2, tail.bars["vbp"][0], edge, "Metal1")
 
     mirror = MosRow(drawing, "pmosHV", mirror_x, pmos_y, 8, 2, mirror_groups, "vdd", top="c1",
                     tracks={"m1": 3.5, "m2": 4.5}, tap_span=span)
     mirror.extend("m2", mirror.buses["m1"][1] - 0.145, mirror.buses["m1"][2] + 0.145)
     centre = (mirror.x1 + mirror.x2) / 2
-    edge_stub(drawing, "m1", centre - 0.6, mirror.buses["m1"][0], top)
-    edge_stub(drawing, "m2", centre + 0.6, mirror.buses["m2"][0], top)
+    edge_stub(drawing, "m1", centre - 0.6, mirror.buses["m1"][0], edge)
+    edge_stub(drawing, "m2", centre + 0.6, mirror.buses["m2"][0], edge)
     drawing.rect("Metal3", centre + 0.5, mirror.buses["m1"][0], centre + 0.7, mirror.buses["m2"][0])
 
     pcas = MosRow(drawing, "pmosHV", pcas_x, pmos_y, 10, 2, pcas_groups, "vdd",
@@ -160,13 +177,13 @@ def draw(layout):
     middle, _, end = mirror.bars["c1"]
     drawing.via(end - 0.145, middle, "Metal1", "Metal2")
     pcas.extend("c1", end - 0.29)
-    edge_stub(drawing, "c1", mirror.x2 + 0.6, middle, top)
+    edge_stub(drawing, "c1", mirror.x2 + 0.6, middle, edge)
     pcas.extend("t2", pcas.buses["t1"][1] - 0.145, pcas.buses["t1"][2] + 0.145)
     centre = (pcas.x1 + pcas.x2) / 2
     for net, x in (("t1", centre - 0.6), ("t2", centre + 0.6), ("gp", centre + 1.8)):
-        edge_stub(drawing, net, x, pcas.buses[net][0], top)
+        edge_stub(drawing, net, x, pcas.buses[net][0], edge)
     drawing.rect("Metal3", centre + 0.5, pcas.buses["t1"][0], centre + 0.7, pcas.buses["t2"][0])
-    edge_stub(drawing, "vcp", pcas.bars["vcp"][2] - 0.145, pcas.bars["vcp"][0], top, "Metal1")
+    edge_stub(drawing, "vcp", pcas.bars["vcp"][2] - 0.145, pcas.bars["vcp"][0], edge, "Metal1")
 
     for row in (tail, mirror, pcas):
         row.cover("pSD", 0.18, 0.4)

@@ -8,18 +8,18 @@ DEVICE = re.compile(r"onoise_\w\.(?:xdut\.)?([\w.]+)\.(?:nsg13_hv_[np]mos|nr1)")
 
 # instance paths by group, first match wins
 GROUPS = [
-    ("pair", r"xamp\.xstage\.xp[ab]\d"),
-    ("tail", r"xamp\.xstage\.xtail"),
-    ("sinks", r"xamp\.xstage\.xsink"),
-    ("mirror", r"xamp\.xstage\.xmir"),
-    ("cascodes", r"xamp\.xstage\.x[np]cas"),
-    ("input_chopper", r"xamp\.xchin\."),
-    ("fold_load_choppers", r"xamp\.xch(fold|load)\."),
+    ("pair", r"xamp\.xcore\.xstage\.xp[ab]\d"),
+    ("tail", r"xamp\.xcore\.xstage\.xtail"),
+    ("sinks", r"xamp\.xcore\.xstage\.xsink"),
+    ("mirror", r"xamp\.xcore\.xstage\.xmir"),
+    ("cascodes", r"xamp\.xcore\.xstage\.x[np]cas"),
+    ("input_chopper", r"xamp\.xcore\.xchin\."),
+    ("fold_load_choppers", r"xamp\.xcore\.xch(fold|load)\."),
     ("divider", r"xdivider\."),
     ("bias", r"xamp\.xbias\."),
     ("class_ab", r"xamp\.xcontrol\."),
     ("output", r"xamp\.xoutput\."),
-    ("ripple_loop", r"xamp\.xripple\."),
+    ("ripple_loop", r"xamp\.xcore\.xripple\."),
 ]
 
 

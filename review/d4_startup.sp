@@ -23,12 +23,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save out ref clkgen vdd xdut.xamp.xripple.vi xdut.xamp.xripple.rst
+save out ref clkgen vdd xdut.xamp.xcore.xripple.vi xdut.xamp.xcore.xripple.rst
 
 tran 20n 200u
 let vout = v(out) - v(ref)
-let vi = v(xdut.xamp.xripple.vi) - v(ref)
-let rst = v(xdut.xamp.xripple.rst)
+let vi = v(xdut.xamp.xcore.xripple.vi) - v(ref)
+let rst = v(xdut.xamp.xcore.xripple.rst)
 let clk = v(clkgen)
 let vdd = v(vdd)
 wrdata d4_startup.dat vout vi rst clk vdd

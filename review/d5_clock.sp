@@ -25,14 +25,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save out ref src clkgen rrl xdut.xamp.xripple.vi xdut.xamp.xripple.rst
+save out ref src clkgen rrl xdut.xamp.xcore.xripple.vi xdut.xamp.xcore.xripple.rst
 tran 20n 381.25u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)
 let rrl = v(rrl)
-let vi = v(xdut.xamp.xripple.vi) - v(ref)
-let rst = v(xdut.xamp.xripple.rst)
+let vi = v(xdut.xamp.xcore.xripple.vi) - v(ref)
+let rst = v(xdut.xamp.xcore.xripple.rst)
 wrdata d5_clock.dat vout vin clk rrl vi rst
 .endc
 .end

@@ -24,16 +24,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save out ref src clkgen rrl xdut.xamp.xripple.vi xdut.xamp.xripple.rst xdut.xamp.xripple.ib
+save out ref src clkgen rrl xdut.xamp.xcore.xripple.vi xdut.xamp.xcore.xripple.rst xdut.xamp.xcore.xripple.ib
 tran 20n 426.25u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let level = v(ref)
 let clk = v(clkgen)
 let rrl = v(rrl)
-let vi = v(xdut.xamp.xripple.vi) - v(ref)
-let rst = v(xdut.xamp.xripple.rst)
-let ib = v(xdut.xamp.xripple.ib) - v(ref)
+let vi = v(xdut.xamp.xcore.xripple.vi) - v(ref)
+let rst = v(xdut.xamp.xcore.xripple.rst)
+let ib = v(xdut.xamp.xcore.xripple.ib) - v(ref)
 wrdata d5_ref_step.dat vout vin level clk rrl vi rst ib
 .endc
 .end

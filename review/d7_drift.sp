@@ -23,12 +23,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save out ref clkgen rrl xdut.xamp.xripple.vi xdut.xamp.xripple.rst
+save out ref clkgen rrl xdut.xamp.xcore.xripple.vi xdut.xamp.xcore.xripple.rst
 
 tran 20n 100u
 let vout = v(out) - v(ref)
-let vi = v(xdut.xamp.xripple.vi) - v(ref)
-let rst = v(xdut.xamp.xripple.rst)
+let vi = v(xdut.xamp.xcore.xripple.vi) - v(ref)
+let rst = v(xdut.xamp.xcore.xripple.rst)
 let clk = v(clkgen)
 wrdata d7_drift.dat vout vi rst clk
 .endc

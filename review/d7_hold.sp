@@ -24,13 +24,13 @@ op
 * held_uv over the nominal gain, where the offset bench divides by the measured step gain
 let held = (v(out) - v(ref)) / 100 * 1e6
 echo "held_uv = $&held"
-let vos = (v(xdut.xamp.xripple.vi) - v(ref)) * 1e6
+let vos = (v(xdut.xamp.xcore.xripple.vi) - v(ref)) * 1e6
 echo "vos_int_uv = $&vos"
-let pair = (@n.xdut.xamp.xripple.xia.nsg13_hv_pmos[vth] - @n.xdut.xamp.xripple.xib.nsg13_hv_pmos[vth]) * 1e6
+let pair = (@n.xdut.xamp.xcore.xripple.xia.nsg13_hv_pmos[vth] - @n.xdut.xamp.xcore.xripple.xib.nsg13_hv_pmos[vth]) * 1e6
 echo "pair_vth_uv = $&pair"
-let shift = (@n.xdut.xamp.xripple.xia.nsg13_hv_pmos[delvto] - @n.xdut.xamp.xripple.xib.nsg13_hv_pmos[delvto]) * 1e6
+let shift = (@n.xdut.xamp.xcore.xripple.xia.nsg13_hv_pmos[delvto] - @n.xdut.xamp.xcore.xripple.xib.nsg13_hv_pmos[delvto]) * 1e6
 echo "pair_delvto_uv = $&shift"
-let rst = v(xdut.xamp.xripple.rst)
+let rst = v(xdut.xamp.xcore.xripple.rst)
 echo "rst_v = $&rst"
 .endc
 .end

@@ -149,8 +149,29 @@ def r7(corners):
 
 def stress(corners):
     for corner in corners:
-        figures = simulate("stress", corner, OUT / f"stress_{corner}")
-        print(corner, " ".join(f"{name}={value:.3g}" for name, value in figures.items()))
+        out = OUT / f"stress_{corner}"
+        figures = simulate("stress", corner, out)
+        print(corner, " ".join(f"{name}={value:.4g}" for name, value in figures.items()))
+        for case in ("high", "low"):
+            print(corner, case, largest_spread(next(out.glob(f"spec/stress/*/stress_{case}.dat"))))
+
+
+def largest_spread(path):
+    """The largest difference between any two node voltages at one time point, which bounds the voltage
+    across every device, with the nodes and the time."""
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    table = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    nodes = [index for index, name in enumerate(names) if name != "time" and "#" not in name]
+    if len(nodes) < 10 or table.shape[0] < 100:
+        raise RunFailed(f"{path}: {len(nodes)} nodes and {table.shape[0]} time points")
+    voltages = table[:, nodes]
+    spread = voltages.max(axis=1) - np.minimum(voltages.min(axis=1), 0.0)
+    row = int(spread.argmax())
+    high, low = nodes[int(voltages[row].argmax())], nodes[int(voltages[row].argmin())]
+    low_name = names[low] if voltages[row].min() < 0 else "ground"
+    return (f"largest across any device {spread[row]:.4f} V between {names[high]} and {low_name} "
+            f"at {table[row, 0] * 1e6:.3f} us")
 
 
 # devices that keep their mismatch, by cell and instance name; every other device gets mm_ok=0

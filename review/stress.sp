@@ -1,4 +1,4 @@
-firmchop device stress: largest gate and drain voltages of drivers, switches and output devices
+firmchop device stress: largest voltage across any device, and the gate and drain voltages of drivers, switches and output devices
 .include ../cells/firmchop.spice
 
 .param vin=30m period=5u
@@ -21,11 +21,14 @@ cload out ref 50p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 20n 15u
-let driver = vecmax(v(xdut.xamp.xchfold.phase1))
-let fold_switch = vecmax(v(xdut.xamp.xchfold.phase1) - v(xdut.xamp.f1))
-let load_switch = vecmax(v(vdd) - v(xdut.xamp.xchload.phase2))
-let input_switch = vecmax(v(xdut.xamp.xchin.phase1) - v(inp))
+wrdata stress_high.dat all
+let driver = vecmax(v(xdut.xamp.xcore.xchfold.phase1))
+let fold_switch = vecmax(v(xdut.xamp.xcore.xchfold.phase1) - v(xdut.xamp.xcore.f1))
+let load_switch = vecmax(v(vdd) - v(xdut.xamp.xcore.xchload.phase2))
+let input_switch = vecmax(v(xdut.xamp.xcore.xchin.phase1) - v(inp))
 let out_n_gate = vecmax(v(xdut.xamp.gn))
 let out_p_gate = vecmax(v(vdd) - v(xdut.xamp.gp))
 let out_n_drain_high = vecmax(v(out))
@@ -40,6 +43,7 @@ echo "vds_output_n_high = $&out_n_drain_high"
 alterparam vin=-30m
 reset
 tran 20n 15u
+wrdata stress_low.dat all
 let out_n_gate = vecmax(v(xdut.xamp.gn))
 let out_p_gate = vecmax(v(vdd) - v(xdut.xamp.gp))
 let out_p_drain_high = vecmax(v(vdd) - v(out))

@@ -55,7 +55,7 @@ def test_command_line(tmp_path):
 def test_ripple_loop_group(tmp_path):
     text = (CASE.read_text().replace("inoise_spectrum = 5.000000e-09", "inoise_spectrum = 5.099019514e-09")
             .replace("onoise_spectrum = 5.000000e-08", "onoise_spectrum = 5.099019514e-08"))
-    text += "onoise_n.xdut.xamp.xripple.xga.nsg13_hv_pmos = 1.000000e-08\n"
+    text += "onoise_n.xdut.xamp.xcore.xripple.xga.nsg13_hv_pmos = 1.000000e-08\n"
     (tmp_path / "noise_devices.txt").write_text(text)
     groups = grouped(read_values(tmp_path / "noise_devices.txt"))
     assert groups["ripple_loop"] == pytest.approx(1e-9)
