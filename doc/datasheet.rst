@@ -340,9 +340,13 @@ Layout
 
 The core is drawn by the scripts under layout/ with the kit's PCells. The input pair is a common-centroid
 quad ABBA ABBA ABBA ABBA with dummies in an n-well of its own, the sinks are interdigitated in
-seven rows, and the chopper is mirror-symmetric. ``signoff run signoff/core.toml`` signs the two
-drawn cells off alone, with zero DRC errors, an LVS match and their function rows at every
-corner.
+seven rows, and the chopper is mirror-symmetric. In the output stage each Miller capacitor is
+four cap_cmim units of 44.7 x 44.7 um, and the two arrays are mirror images about the cell's axis,
+where their bottom plates join out. The output devices stand below them in their own guard
+rings, an n+ ring on vdd around the PMOS and a p+ ring on vss around the NMOS. out, vdd and vss
+run on buses 13 um wide, 1 mA/um for 1 mA of load and up to 12 mA of short-circuit current, half
+the kit's rating for Metal2 to Metal5. ``signoff run signoff/core.toml`` signs the three drawn
+cells off alone, with zero DRC errors, an LVS match and their function rows at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +360,9 @@ corner.
    * - input_stage
      - 214.2 x 85.1 um
      - 18228 um2
+   * - output_stage
+     - 229.0 x 139.5 um
+     - 31946 um2
 
 .. figure:: input_stage.png
 
@@ -364,6 +371,10 @@ corner.
 .. figure:: chopper.png
 
    The chopper as drawn (``make layout-pictures``).
+
+.. figure:: output_stage.png
+
+   The output stage as drawn (``make layout-pictures``).
 
 Exceptions
 ----------

@@ -245,11 +245,11 @@ def fault_model(corners):
 # circuits that a designer could get wrong around the step response, each a test copy of the cells
 GM4 = ("xgtail gtail vbp vdd vdd sg13_hv_pmos w=5u l=4u", "xga f1 ref gtail gtail sg13_hv_pmos w=1.2u",
        "xgb f2 vi gtail gtail sg13_hv_pmos w=1.2u")
-MILLER = ("xccp gp out cap_cmim w=89.4u l=89.4u", "xccn gn out cap_cmim w=89.4u l=89.4u")
+MILLER = tuple(f"xcc{side}{unit} g{side} out cap_cmim w=44.7u l=44.7u" for side in "pn" for unit in range(1, 5))
 WRONG_STEPS = {
     "gm4_fourfold": [(GM4[0], GM4[0].replace("w=5u", "w=20u"))]
     + [(line, line.replace("w=1.2u", "w=4.8u")) for line in GM4[1:]],
-    "miller_sixteenth": [(line, line.replace("w=89.4u l=89.4u", "w=22.4u l=22.4u")) for line in MILLER],
+    "miller_sixteenth": [(line, line.replace("w=44.7u l=44.7u", "w=11.2u l=11.2u")) for line in MILLER],
 }
 SENSE_FAULT = "tests/faults/sense_chopper_swapped.patch"
 
