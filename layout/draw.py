@@ -15,6 +15,7 @@ LAYERS = {
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.label": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
     "Metal3.label": (30, 25), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.label": (50, 25), "Via4": (66, 0),
     "Metal5": (67, 0), "Metal5.label": (67, 25), "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
 }
 
 
