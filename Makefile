@@ -4,7 +4,7 @@ CORNER ?= tt
 DRAWN := chopper input_stage divider output_stage
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: setup layout extract layout-pictures typical test pytest pytest-quiet signoff $(SIGNOFF_RUNS) bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch review-d4 review-d5 review-d6 review-d7 review-states review-overshoot review-stopped crossings characterise datasheet spectra ripple
+.PHONY: setup layout extract layout-pictures typical test pytest pytest-quiet signoff $(SIGNOFF_RUNS) bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch review-d4 review-d5 review-d6 review-d7 review-states review-overshoot review-stopped review-coupling crossings characterise datasheet spectra ripple
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -53,6 +53,10 @@ test: setup extract
 # design review runs, outside CI; results go to doc/design_review.rst
 review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch review-d4 review-d5 review-d6 review-d7 review-states review-overshoot review-stopped: review-%: setup
 	$(PYTHON) review/runs.py $*
+
+# offset per fF of clock coupling onto the core's paired nets, extracted core, outside CI
+review-coupling: setup extract
+	$(PYTHON) review/runs.py coupling
 
 # corner crossings on the extracted core, outside CI
 crossings: setup extract

@@ -334,3 +334,39 @@ against 5%. The ripple loop demodulates the chopped ripple and does not act on a
 per-period averages remove the main loop's own ringing near 300 kHz, whose phase margin stays at
 77.8 deg even with the small Miller capacitors at gain 100. No fix is built: the row stays, and
 signoff/pending says that it catches no known wrong circuit.
+
+Clock phases above the rail at ff_hot
+-------------------------------------
+
+At ff_hot the phase nodes of every chopper driver rose 62 mV above vdd, to 3.66 V, at the
+falling edge of a phase (``make review-stress``, schematics). drive1 rose by about 2 V in
+0.3 ns, because the latch regenerates once the pre-driver tips it, and the edge coupled
+through the output inverter's gate-drain capacitance onto phase1 while its PMOS still held
+the node high. The pre-drivers are now the narrowest devices (0.3/0.9 um) and the latch keeps
+its size, so it slows the flip. Pre-drivers of 0.5/1.5 um gave 38 to 44 mV, 0.3/0.9 um with a
+latch of the same size 27 mV, and the kept design 23 mV (3.623 V). The phases then cross at
+1.44 to 1.60 V at ss_cold and about 1.50 V at ff_hot, inside the window in which both the fold
+switches (NMOS on f1 and f2 near 0.41 V) and the load switches (PMOS on m1 and m2 near vdd
+minus 0.3 V) conduct.
+
+The stress run now writes every node of the amplifier and takes the largest difference between
+two nodes at any time point, which bounds the voltage across every device. That run found the
+ripple loop's logic outside the rail as well: rst at 3.643 V at rrl's edge and runa at -61 mV at
+the first clock edge, so 3.673 V between two nodes.
+
+vmax warnings of the divider's units
+------------------------------------
+
+Every log carried r3_cmc warnings that V(i1,c) or V(i2,c) is greater than specified by vmax.
+They come from the 11 series units only, at the string's inner nodes n1 to n10, never at out,
+fb or ref. The kit's rppd card sets no vmax, so r3_cmc's default of 9.9e9 V applies, and the
+warnings appear only while ngspice's first direct Newton attempt at an operating point fails,
+before gmin stepping takes over. A copy of the model that printed the voltages showed the string
+nodes at 1e11 to 1.4e12 V in those iterations. Once a node is far enough above vss, the unit's
+depletion term pinches it off and leaves the node with only gmin and rshunt, so the next step
+throws it further out. out and fb are held by transistors and ref by a source, so they stay
+bounded. The converged operating point is not affected. One ``signoff sim
+signoff/firmchop.toml main --corner ff_hot`` run printed 316 such warnings, all before the gmin
+stepping of the transient's initial point, and the same run at tt none. ``.option noopiter``
+removed them with the same operating point, but it would change the solver path of every bench,
+so it is not used.
