@@ -1,8 +1,15 @@
 .subckt ripple_loop out ref f1 f2 gp gn clk rrl vbp vbn vcn vdd vss
 
 * sense capacitors, top plate on the sense nodes
-xcsa sa out cap_cmim w=51.6u l=51.6u                     ; 4 pF, residual ripple dQ / Csense
-xcsb sb ref cap_cmim w=51.6u l=51.6u                     ; twin on ref, a ref step reaches both sides
+* Each is drawn as four equal units of a quarter of the area, so that sa and sb are mirror images.
+xcsa1 sa out cap_cmim w=25.8u l=25.8u                    ; 4 pF in all, residual ripple dQ / Csense
+xcsa2 sa out cap_cmim w=25.8u l=25.8u
+xcsa3 sa out cap_cmim w=25.8u l=25.8u
+xcsa4 sa out cap_cmim w=25.8u l=25.8u
+xcsb1 sb ref cap_cmim w=25.8u l=25.8u                    ; twin on ref, a ref step reaches both sides
+xcsb2 sb ref cap_cmim w=25.8u l=25.8u
+xcsb3 sb ref cap_cmim w=25.8u l=25.8u
+xcsb4 sb ref cap_cmim w=25.8u l=25.8u
 
 * sense chopper, ck high: sa to ia
 xchsense sa sb ia ib clk vdd vss chopper
@@ -27,8 +34,15 @@ xio5 o4 dn o5 vss sg13_hv_nmos w=4u l=10u
 xio6 o5 dn o6 vss sg13_hv_nmos w=4u l=10u
 xio7 o6 dn o7 vss sg13_hv_nmos w=4u l=10u
 xio8 o7 dn vss vss sg13_hv_nmos w=4u l=10u
-xcia vi ia cap_cmim w=81.6u l=81.6u                      ; 10 pF
-xcib ref ib cap_cmim w=81.6u l=81.6u                     ; 10 pF, ib to the balance point
+* four units a side, because one 10 pF unit is larger than the kit allows for a MIM
+xcia1 vi ia cap_cmim w=40.8u l=40.8u                     ; 10 pF in all
+xcia2 vi ia cap_cmim w=40.8u l=40.8u
+xcia3 vi ia cap_cmim w=40.8u l=40.8u
+xcia4 vi ia cap_cmim w=40.8u l=40.8u
+xcib1 ref ib cap_cmim w=40.8u l=40.8u                    ; 10 pF in all, ib to the balance point
+xcib2 ref ib cap_cmim w=40.8u l=40.8u
+xcib3 ref ib cap_cmim w=40.8u l=40.8u
+xcib4 ref ib cap_cmim w=40.8u l=40.8u
 
 * Nothing else holds the inputs' common mode while the loop runs, and junction leakage of
 * about 0.1 nA at 125 C would walk ib out of the pair's range within tens of ms. The two
@@ -121,12 +135,4 @@ xnrst2 rst runb rstn vss sg13_hv_nmos w=1u l=0.6u
 xprst1 rst runa vdd vdd sg13_hv_pmos w=3u l=0.5u
 xprst2 rst runb vdd vdd sg13_hv_pmos w=3u l=0.5u
 
-* estimated wire loads
-cw_sa sa vss 20f
-cw_sb sb vss 20f
-cw_ia ia vss 20f
-cw_ib ib vss 20f
-cw_vi vi vss 20f
-cw_ref ref vss 20f
-cw_rst rst vss 10f
 .ends ripple_loop
