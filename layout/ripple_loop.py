@@ -238,7 +238,7 @@ def stack(drawing, x, y, top):
 
 def capacitors(drawing):
     """Sense arrays beside the chopper, integrating arrays above; each side drawn as the mirror of the other."""
-    for side, chop, sense_top, sense_bottom, integ_top in ((-1, "a", "sa", "out", "vi"), (1, "b", "sb", "ref", "ref")):
+    for side, sense_bottom, integ_top in ((-1, "out", "vi"), (1, "ref", "ref")):
         sheet = cap_array(drawing, side, SENSE)
 
         # sense node: top plates to a stack above the chopper, M3 over to the chopper's input column
@@ -248,7 +248,6 @@ def capacitors(drawing):
         stack(drawing, x_stack, y_stack, "TopMetal1")
         drawing.rect("Metal3", side * 10.8, y_stack - 0.3, side * 6.5, y_stack + 0.3)
         drawing.rect("Metal3", side * 7.3, CHOPPER_Y + 37.6, side * 6.5, y_stack + 0.3)
-        drawing.label("Metal3", sense_top, x_stack, y_stack)
 
         # bottom plates: out and ref from a tab on the outer side
         x_tab = sheet[2] + side * 2.0
