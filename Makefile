@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-DRAWN := chopper input_stage divider output_stage ripple_loop
+DRAWN := chopper input_stage divider output_stage ripple_loop core
+# merged netlists that hold the input pair, which get its n-well capacitance
+WELLS := input_stage core
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: setup layout extract layout-pictures typical test pytest pytest-quiet signoff $(SIGNOFF_RUNS) bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch review-d4 review-d5 review-d6 review-d7 review-states review-overshoot review-stopped review-coupling crossings characterise datasheet spectra ripple
@@ -18,6 +20,7 @@ extract: layout
 	signoff extract layout/extract.toml $(DRAWN)
 	mkdir -p build/merged
 	@for cell in $(DRAWN); do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	@for cell in $(WELLS); do $(KLAYOUT_PYTHON) layout/wells.py build/gds/input_stage.gds build/merged/$$cell.spice || exit 1; done
 
 # pictures of the drawn cells for the documents, committed
 layout-pictures:

@@ -135,4 +135,10 @@ xnrst2 rst runb rstn vss sg13_hv_nmos w=1u l=0.6u
 xprst1 rst runa vdd vdd sg13_hv_pmos w=3u l=0.5u
 xprst2 rst runb vdd vdd sg13_hv_pmos w=3u l=0.5u
 
+* The small logic nodes move with their inputs' edges through the gate-drain capacitance,
+* and at ff_hot runa fell 61 mV below vss at the first clock edge and rst rose 43 mV above
+* vdd at rrl's edge. The two gate capacitors hold them within the rail.
+xcruna vdd runa vdd vdd sg13_hv_pmos w=12u l=4u ng=4       ; about 100 fF, runa within 20 mV of vss
+xcrst vss rst vss vss sg13_hv_nmos w=4u l=4u ng=2          ; about 35 fF, rst within 20 mV of vdd
+
 .ends ripple_loop

@@ -8,7 +8,7 @@ import os
 
 from draw import new_layout, picture, write
 
-CELLS = ["chopper", "input_stage", "divider", "output_stage", "ripple_loop"]
+CELLS = ["chopper", "input_stage", "divider", "output_stage", "ripple_loop", "core"]
 
 
 def main():

@@ -59,6 +59,8 @@ LOGIC = [
     ("n", 2, 0.6, ["runb", "vss", "runb"], ["dead", "clipx"]),  # nrb1, nrb2
     ("p", 6, 0.5, ["vdd", "rst", "vdd"], ["runa", "runb"]),  # prst1, prst2
     ("n", 2, 0.6, ["vss", None, "rst"], ["runa", "runb"]),  # nrst1, nrst2
+    ("p", 12, 4, ["vdd"] * 5, ["runa"] * 4),  # cruna
+    ("n", 4, 4, ["vss"] * 3, ["rst"] * 2),  # crst
 ]
 LOGIC_X0 = -93.0
 LOGIC_GAP = 1.2

@@ -147,31 +147,87 @@ def r7(corners):
         print(corner, " ".join(f"{name}={value:.3g}" for name, value in figures.items()))
 
 
-def stress(corners):
+def stress(corners, cells=ROOT / "cells"):
+    devices = flat_devices(cells, "firmchop", "xdut", STRESS_PORTS)
     for corner in corners:
         out = OUT / f"stress_{corner}"
-        figures = simulate("stress", corner, out)
+        figures = simulate("stress", corner, out, f"cells={cells}")
         print(corner, " ".join(f"{name}={value:.4g}" for name, value in figures.items()))
         for case in ("high", "low"):
-            print(corner, case, largest_spread(next(out.glob(f"spec/stress/*/stress_{case}.dat"))))
+            worst = device_stress(next(out.glob(f"spec/stress/*/stress_{case}.dat")), devices)
+            for kind, (volts, device, pair, time) in sorted(worst.items()):
+                print(f"{corner} {case} {kind:13} largest {volts:.4f} V on {device} ({pair}) at {time * 1e6:.3f} us")
 
 
-def largest_spread(path):
-    """The largest difference between any two node voltages at one time point, which bounds the voltage
-    across every device, with the nodes and the time."""
+# the stress bench's connection of firmchop, and the devices' terminals
+STRESS_PORTS = {"inp": "inp", "ref": "ref", "out": "out", "clk": "clk", "rrl": "rrl", "vdd": "vdd", "vss": "0"}
+TERMINALS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"), "rppd": ("1", "2", "body"),
+             "cap_cmim": ("top", "bottom")}
+
+
+def flat_devices(cells, name, path, nets):
+    """Every kit device under one instance of a cell: (kind, instance path, {terminal: node name})."""
+    subcircuits = {}
+    for cell in cells.glob("*.spice"):
+        current = None
+        for line in cell.read_text().splitlines():
+            fields = line.split(";")[0].split("$")[0].split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt":
+                current = subcircuits.setdefault(fields[1], {"ports": fields[2:], "lines": []})
+            elif fields[0].lower() == ".ends":
+                current = None
+            elif current is not None and fields[0][0] in "xX":
+                current["lines"].append(fields)
+    found = []
+
+    def expand(name, path, nets):
+        if name not in subcircuits:
+            raise RunFailed(f"no subcircuit {name} in {cells}")
+        mapping = dict(nets)
+        for fields in subcircuits[name]["lines"]:
+            positional = [field for field in fields[1:] if "=" not in field]
+            model = positional[-1]
+            connections = positional[:-1]
+            nodes = [mapping.get(node, f"{path}.{node}") for node in connections]
+            if model in TERMINALS:
+                found.append((model, f"{path}.{fields[0]}", dict(zip(TERMINALS[model], nodes))))
+            else:
+                expand(model, f"{path}.{fields[0]}", dict(zip(subcircuits[model]["ports"], nodes)))
+
+    expand(name, path, {port: nets[port] for port in subcircuits[name]["ports"]})
+    return found
+
+
+def device_stress(path, devices):
+    """The largest voltage between two terminals of one device, for each kind of device, over a record
+    of every node."""
     lines = path.read_text().splitlines()
     names = lines[0].split()
     table = np.array([[float(value) for value in line.split()] for line in lines[1:]])
-    nodes = [index for index, name in enumerate(names) if name != "time" and "#" not in name]
-    if len(nodes) < 10 or table.shape[0] < 100:
-        raise RunFailed(f"{path}: {len(nodes)} nodes and {table.shape[0]} time points")
-    voltages = table[:, nodes]
-    spread = voltages.max(axis=1) - np.minimum(voltages.min(axis=1), 0.0)
-    row = int(spread.argmax())
-    high, low = nodes[int(voltages[row].argmax())], nodes[int(voltages[row].argmin())]
-    low_name = names[low] if voltages[row].min() < 0 else "ground"
-    return (f"largest across any device {spread[row]:.4f} V between {names[high]} and {low_name} "
-            f"at {table[row, 0] * 1e6:.3f} us")
+    if table.shape[0] < 100:
+        raise RunFailed(f"{path}: {table.shape[0]} time points")
+    columns = {name: index for index, name in enumerate(names) if "#" not in name}
+    zero = np.zeros(table.shape[0])
+    worst = {}
+    for kind, device, terminals in devices:
+        traces = {}
+        for terminal, node in terminals.items():
+            if node == "0":
+                traces[terminal] = zero
+            elif node in columns:
+                traces[terminal] = table[:, columns[node]]
+            else:
+                raise RunFailed(f"{path}: no record of {node}, terminal {terminal} of {device}")
+        keys = list(traces)
+        for first, index in enumerate(keys):
+            for other in keys[first + 1:]:
+                across = np.abs(traces[index] - traces[other])
+                row = int(across.argmax())
+                if across[row] > worst.get(kind, (0.0,))[0]:
+                    worst[kind] = (float(across[row]), device, f"{index}-{other}", float(table[row, 0]))
+    return worst
 
 
 # devices that keep their mismatch, by cell and instance name; every other device gets mm_ok=0
@@ -548,10 +604,12 @@ def sampled(bench, corner, out, *defines):
     return sample_figures(out, bench, corner)
 
 
-# 1 fF from clk onto one net of each pair in a copy of the extracted core, on one draw
+# 1 fF from clk onto one net of each pair in a copy of the extracted core, on two draws (signoff sim
+# takes no fewer)
 COUPLING = "review/coupling.toml"
 COUPLING_NETS = ["ga", "f1", "s1", "m1", "t1"]
 COUPLING_SOURCE = "clk"
+COUPLING_DRAWS = 2
 SENSITIVITIES = ROOT / "tests/cases/pair_sensitivities.toml"
 
 
@@ -569,29 +627,29 @@ def coupling(corners):
 
     def run(case, corner):
         out = OUT / "coupling" / f"{case}_{corner}"
-        simulate("offset", corner, out, f"core={cases[case]}", config=COUPLING, options=("--samples", "1"))
-        return sample_figures_of(out, "offset", corner, 1)["vos_uv"]
+        simulate("offset", corner, out, f"core={cases[case]}", config=COUPLING,
+                 options=("--samples", str(COUPLING_DRAWS), "-j", "2"))
+        return [read_figures(out / "spec" / "offset" / f"{corner}_sample_{draw}" / "post.log")["vos_uv"]
+                for draw in range(1, COUPLING_DRAWS + 1)]
 
     jobs = [(case, corner) for case in cases for corner in corners]
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         offsets = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
     lines = ["# generated by make review-coupling (review/runs.py): the offset's change in uV for 1 fF from",
-             f"# {COUPLING_SOURCE} onto the net, draw 1, extracted core, the larger of "
-             + " and ".join(corners) + ", with each corner's figures", "[sensitivity]"]
+             f"# {COUPLING_SOURCE} onto the net in a copy of the extracted core, the largest over draws 1 to "
+             f"{COUPLING_DRAWS} at " + " and ".join(corners) + ", each draw's change after the value",
+             "[sensitivity]"]
     for net in COUPLING_NETS:
-        changes = {corner: offsets[(net, corner)] - offsets[("none", corner)] for corner in corners}
+        changes = {(corner, draw + 1): offsets[(net, corner)][draw] - offsets[("none", corner)][draw]
+                   for corner in corners for draw in range(COUPLING_DRAWS)}
         largest = max(changes.values(), key=abs)
-        print(f"{net}: " + "  ".join(f"{corner} {change:+.3f} uV/fF" for corner, change in changes.items()))
-        lines.append(f"{net} = {{{COUPLING_SOURCE} = {largest:.4f}}}  # "
-                     + ", ".join(f"{corner} {change:+.4f}" for corner, change in changes.items()))
-    print("offsets without a probe: " + "  ".join(f"{corner} {offsets[('none', corner)]:+.3f} uV" for corner in corners))
+        described = ", ".join(f"{corner} draw {draw} {change:+.4f}" for (corner, draw), change in changes.items())
+        print(f"{net}: {described}")
+        lines.append(f"{net} = {{{COUPLING_SOURCE} = {largest:.4f}}}  # {described}")
+    print("offsets without a probe: " + "  ".join(
+        f"{corner} " + " ".join(f"{value:+.3f}" for value in offsets[("none", corner)]) + " uV" for corner in corners))
     SENSITIVITIES.write_text("\n".join(lines) + "\n")
     print(f"wrote {SENSITIVITIES.relative_to(ROOT)}")
-
-
-def sample_figures_of(out, bench, corner, sample):
-    folder = out / "spec" / bench / f"{corner}_sample_{sample}"
-    return read_figures(folder / "post.log")
 
 
 def d4(corners):
