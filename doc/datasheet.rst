@@ -338,15 +338,25 @@ Ripple filtering
 Layout
 ------
 
-The core is drawn by the scripts under layout/ with the kit's PCells. The input pair is a common-centroid
-quad ABBA ABBA ABBA ABBA with dummies in an n-well of its own, the sinks are interdigitated in
-seven rows, and the chopper is mirror-symmetric. In the output stage each Miller capacitor is
+Every block but the bias and the class-AB control is drawn by the scripts under layout/ with
+the kit's PCells, one module a cell. The input pair is a common-centroid quad ABBA ABBA ABBA ABBA
+with dummies in an n-well of its own on tail, inside a p+ guard ring on vss, the sinks are
+interdigitated in seven rows, and the chopper is mirror-symmetric. The cell core places the input
+chopper and the load chopper above the stage and the fold chopper to its left, each centred on the
+pair that it serves with its clock driver facing away from the stage, and the ripple loop below
+with its axis between the f1 and f2 trunks. ga and gb, f1 and f2, s1 and s2, m1 and m2 and t1 and
+t2 are drawn as mirror images with the same layers and length, and clk runs on the drivers' side
+of every chopper. The core's extraction gives each pair at most 0.003 uV of clock coupling by the
+test of the design review (D1). In the output stage each Miller capacitor is
 four cap_cmim units of 44.7 x 44.7 um, and the two arrays are mirror images about the cell's axis,
 where their bottom plates join out. The output devices stand below them in their own guard
 rings, an n+ ring on vdd around the PMOS and a p+ ring on vss around the NMOS. out, vdd and vss
 run on buses 13 um wide, 1 mA/um for 1 mA of load and up to 12 mA of short-circuit current, half
-the kit's rating for Metal2 to Metal5. ``signoff run signoff/core.toml`` signs the three drawn
-cells off alone, with zero DRC errors, an LVS match and their function rows at every corner.
+the kit's rating for Metal2 to Metal5. The divider's 20 units stand in one row with a dummy at
+each end, the series and parallel units interleaved, with fb taken at the units' terminals. The
+ripple loop's capacitors are arrays of equal units, mirrored about its axis. ``signoff run
+signoff/core.toml`` signs every drawn cell off alone, with zero DRC errors, an LVS match and its
+function row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -358,11 +368,20 @@ cells off alone, with zero DRC errors, an LVS match and their function rows at e
      - 24.6 x 39.5 um
      - 970 um2
    * - input_stage
-     - 214.2 x 85.1 um
-     - 18228 um2
+     - 214.2 x 87.7 um
+     - 18784 um2
    * - output_stage
      - 229.0 x 139.5 um
      - 31946 um2
+   * - divider
+     - 57.6 x 49.8 um
+     - 2867 um2
+   * - ripple_loop
+     - 207.6 x 243.0 um
+     - 55446 um2
+   * - core
+     - 338.3 x 410.3 um
+     - 138800 um2
 
 .. figure:: input_stage.png
 
@@ -376,13 +395,21 @@ cells off alone, with zero DRC errors, an LVS match and their function rows at e
 
    The output stage as drawn (``make layout-pictures``).
 
+.. figure:: core.png
+
+   The core as drawn, with the three choppers, the input stage and the ripple loop
+   (``make layout-pictures``).
+
 Exceptions
 ----------
 
-* The specification's 3.6 V exceeds the kit's 3.3 V gate rating of sg13_hv. At ff_hot the clock
-  drivers see 3.66 V, the load switches 3.62 V and the output devices 3.39 V of gate drive and
-  3.57 V across them (``make review-stress``). Every device keeps the lengths at which the kit
-  states its rating, 0.6 um for NMOS and 0.5 um for PMOS.
+* The specification's 3.6 V exceeds the kit's 3.3 V supply for the thick oxide of sg13_hv, for
+  which the kit's process specification states no maximum. At ff_hot the largest voltage between
+  two terminals of any device is 3.6242 V (the drain of a clock driver's output NMOS, when its
+  phase overshoots the rail by 24 mV), at most 3.3 V plus 10% (3.63 V). The largest on any PMOS
+  is 3.6192 V, on any MIM 3.6001 V and on any rppd unit 3.6000 V (``make review-stress``,
+  schematics, every node recorded). Every device keeps the lengths at which the kit states its
+  rating, 0.6 um for NMOS and 0.5 um for PMOS.
 * The supply current is bounded at tt only. With the ripple loop it reaches 277.5 uA at ff_hot
   (268.2 uA before the loop), so a supply budget for the hot end must allow about 280 uA.
 * Above 2 MHz the loop gain of the loop bench rises again, to -12 dB at 100 MHz, because the

@@ -183,7 +183,9 @@ four times the area cut the sigma by at most 18% on the schematics (design revie
 Two further ten-sample runs at tt split the chopper share, each with mismatch kept only on the
 input chopper or only on the fold and load choppers, through a scratch copy of the cells in
 which the input chopper was a renamed copy of the cell (not a make target): 0.22 uV sigma for the
-input chopper and 0.66 uV for the fold and load choppers. At every edge each fold and load
+input chopper and 0.66 uV for the fold and load choppers. These add in quadrature to 0.70 uV, not
+the 0.86 uV of the run with all three, and the scratch runs were not kept, so the split is
+uncertain by that much. At every edge each fold and load
 switch puts its channel charge onto a cascode source, a low-impedance node whose current goes
 straight up the cascode, so the switches' threshold mismatch becomes a charge mismatch that no
 chopper turns back. The nominal offset without mismatch, on the schematics, showed where the
@@ -370,3 +372,28 @@ signoff/firmchop.toml main --corner ff_hot`` run printed 316 such warnings, all 
 stepping of the transient's initial point, and the same run at tt none. ``.option noopiter``
 removed them with the same operating point, but it would change the solver path of every bench,
 so it is not used.
+
+Core wiring and its clock coupling
+----------------------------------
+
+The first core floor plan ran the clock's return under the stage parallel to s2 for about 110 um,
+3.5 um away, which gave 1.84 fF from clk to s2 and none to s1. The clock now reaches the ripple
+loop down the right side of the core and under the loop, and the fold chopper by its own branch
+on Metal4 on the drivers' side, so no clock track runs beside a paired net. The measured
+sensitivities (``make review-coupling``) are larger than the plan's: 1 fF from clk onto f1 moves
+the offset by -1.57 uV at tt and -2.41 uV at ss_hot, and onto m1 by -2.0 and -3.2 uV, against
+-0.52 and -1.0 uV at tt in the plan's run, which had no ripple loop. They stay within the hand
+bound of 3.8 to 4.0 uV per fF.
+
+The core leaves gp, gn, vbn, vcn and vbp in two pieces each, one from the stage and one from the
+ripple loop, declared as joined ports. Its own LVS and extraction take each pair of pieces as one
+net, and opamp's netlist joins them until opamp is drawn.
+
+Input pair's n-well without capacitance
+---------------------------------------
+
+Magic's extraction for the kit gives no n-well to substrate capacitance, and the kit has no device
+for a plain n-well, so the quad's well on tail added nothing to the tail node. ``layout/wells.py``
+now adds a capacitor from tail to vss to the merged netlists of the input stage and the core,
+58.8 fF from the drawn well (669 um2 and 126 um) and the kit's n-well to substrate junction (the
+outer diode of its isolbox model) at 2.4 V of reverse bias, the tail's voltage at tt.

@@ -6,12 +6,14 @@ by hand against the specification, the kit's model files and the sign-off comman
 fix that the plan carries and a test or run that covers it. The rows L1 and L2 cover the drawn
 core, M1 the real-number model, S1 the stretch row, and D4 to D7 the ripple-reduction loop,
 whose plan was reviewed the same way before it was built. The same review found D1 to D3, D8 to
-D10 and S2, whose fixes are not built yet. Their rows say so and signoff/pending lists them.
+D10 and S2. D1, D2, D9 and D10 are fixed, D3 in part, and D8 and S2 not yet. Their rows say so
+and signoff/pending lists what is open.
 
 The runs are ``make review-r1``, ``make review-r2``, ``make review-r6``, ``make review-r7``,
 ``make review-stress``, ``make review-fault_model``, ``make review-mismatch``, ``make
 review-stretch``, ``make review-d4``, ``make review-d5``, ``make review-d6``, ``make
-review-d7``, ``make review-states``, ``make review-overshoot`` and ``make review-stopped``
+review-d7``, ``make review-states``, ``make review-overshoot``, ``make review-stopped`` and
+``make review-coupling`` (the last on ``review/coupling.toml`` with the extracted core)
 (``review/runs.py`` on ``review/review.toml``, schematics), ``make crossings`` (on the extracted
 core), ``make ripple`` (the model), the pytest suite, ``signoff run signoff/firmchop.toml`` and
 ``signoff run signoff/core.toml``, all on 2026-12-23 and 2026-12-24. The review runs of R1, R2,
@@ -39,8 +41,9 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
        copy of the input stage, on the offset bench at tt and ss_hot.
      - Met, after three changes (doc/design_notes.rst). NMOS cascode: 3.28 uV at tt and 3.39 uV
        at ss_hot against 4 uV (3.98 and 3.97 uV with the earlier 32 um chopper switches, 7.6 uV
-       with 4 um sinks). PMOS cascode: 0.98 and 1.01 uV. With the NMOS cascodes' 0.25 mV of
-       threshold sigma the term is under 1 uV a sigma.
+       with 4 um sinks). PMOS cascode: 0.98 and 1.01 uV. Each NMOS cascode has 0.25 mV of
+       threshold sigma, so the difference of the two has sqrt(2) x 0.25 = 0.35 mV and the term
+       is about 1.2 uV a sigma.
    * - R2
      - A constant-gm bias raises every overdrive 1.4 to 1.8 times at the hot corners, so sinks
        and mirror at 0.2 V of overdrive enter triode at ff_hot.
@@ -174,7 +177,8 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
        area, NMOS and PMOS cascodes of four times the area) cut the sigma by at most 18% and
        would each have needed the input stage redrawn, so none was drawn. Two scratch runs split
        the choppers' share into 0.22 uV for the input chopper and 0.66 uV for the fold and load
-       choppers. With 8 um switches the extracted core gives a sigma of 1.29 to 1.44 uV and
+       choppers. In quadrature these make 0.70 uV, not the 0.86 uV of the run with all three, and
+       the scratch runs were not kept, so the split is uncertain by that much. With 8 um switches the extracted core gives a sigma of 1.29 to 1.44 uV and
        corner means of -0.85 uV (ss_cold) to +0.17 uV (ff_hot), 10 draws at each of five
        corners, and the worst of the 50 values is -4.02 uV (ss_cold, draw 2).
    * - L1
@@ -193,9 +197,10 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
      - Met. The pair's two sides, the cascodes and the mirror have the same gate centroid to the
        nanometre, so a linear gradient in any direction cancels in them. The sinks' centroids meet
        in y and lie 0.165 um apart in x, because each side has an odd 63 fingers. A gradient of 1 mV
-       of threshold per mm along x then leaves 0.17 uV between the sinks, against 0.12 mV sigma of
-       random threshold mismatch between them. The chopper's four gates are mirror images about its
-       axis. The offset row on the extracted core gave at most 5.4 uV over 10 draws at each of five
+       of threshold per mm along x then leaves 0.17 uV between the sinks, against 0.12 mV of
+       random threshold sigma for each sink, sqrt(2) x 0.12 = 0.17 mV for their difference. The
+       chopper's four gates are mirror images about its axis. The offset row on the extracted core
+       gave at most OFFSET_L1 uV over 10 draws at each of five
        corners (limit 25 uV). The test finds the planted quad fault (a 2.96 um centroid shift).
    * - L2
      - One drain strip of the input quad drawn to the other folding node gives two ga fingers on
@@ -321,22 +326,40 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
      - high
      - The cell core drawn with each pair mirrored about its axis; the signed, sensitivity-weighted
        capacitance difference within 0.5 uV a pair.
-     - A test on the extraction of core with a planted case; every row on the extracted amplifier.
-     - Not covered yet: the fix and its run are not built (signoff/pending).
+     - ``tests/test_paired_nets.py`` on the extraction of core, with the weights of ``make
+       review-coupling`` (1 fF from clk onto ga, f1, s1, m1 and t1 in a copy of the extracted
+       core, draws 1 and 2 at tt and ss_hot) and the hand bound for every other net, and the
+       planted ``tests/faults/fold_pair_unmatched.patch``; every row on the extracted core.
+     - Met. The largest pair sum is 0.003 uV (f1 and f2, and m1 and m2, from the chopper cell's
+       own 0.005 to 0.010 fF differences to phase1, phase2 and ck_buf), against 0.5 uV, and ga
+       and gb, s1 and s2, t1 and t2 have no difference at all. The measured sensitivities are
+       -1.57 uV per fF (tt) and -2.41 uV per fF (ss_hot) for f1, -2.0 and -3.2 for m1, -0.03
+       and +0.17 for ga, and under 0.03 for s1 and t1, all within the hand bounds. The planted
+       spur of f1 beside the clock gives 3.70 fF of difference and -8.9 uV, and the test fails
+       on it.
    * - D2
      - At ff_hot the clock drivers' phase nodes reach 3.66 V, above 3.3 V plus 10%.
      - medium
      - No device above 3.63 V at ff_hot; the datasheet's exception states the figure and its basis.
      - ``make review-stress`` for every device class.
-     - Not met: ``make review-stress`` gives 3.66 V on the drivers' phase nodes at ff_hot (R5),
-       and no fix is built (signoff/pending).
+     - Met on the schematics. ``make review-stress`` now records every node and takes the largest
+       voltage between two terminals of each device. At ff_hot it gives 3.6242 V (an output
+       NMOS of a chopper driver, drain to source), 3.6192 V on any PMOS, 3.6001 V on any MIM and
+       3.6000 V on any rppd unit. The drivers' pre-drivers were made the narrowest devices, which
+       brought the phase overshoot from 62 to 23 mV, and the ripple loop's runa and rst, which
+       went 61 mV below vss and 43 mV above vdd, got gate capacitors (design notes).
    * - D3
      - Each ohm of wire in the divider's 1 kOhm leg is 0.1% of gain, and a C-only extraction cannot
        see it; the top cell's wiring is not drawn.
      - medium
      - firmchop drawn as the top cell, fb taken at the units' terminals, wide symmetric buses.
      - A test of that resistance from the layout; DRC and LVS of firmchop.
-     - Not covered yet: the fix and its run are not built (signoff/pending).
+     - Partly covered. The divider is drawn with the fb bus taken at the units' terminals and
+       wide Metal2 to Metal4 buses tapped at the middle. ``tests/test_wires.py`` computes 0.68
+       Ohm of wire in its fb-to-ref leg at the kit's worst-case sheet and via resistances, and
+       fails on a ref bus narrowed to one Metal1 track (5.7 Ohm). firmchop and opamp are not
+       drawn, so the wiring from opamp and the ref pin to the divider is in no figure
+       (signoff/pending).
    * - D8
      - model_agreement compares closed-loop dc gains, which the divider sets, so a model with gm1
        halved or Cc doubled still agrees; the model winds its gate up when the output clamps.
@@ -360,7 +383,10 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
      - low
      - The reason from the kit's model, or the cause removed.
      - The design notes; the warning count of one main run at ff_hot.
-     - Not covered yet: the fix and its run are not built (signoff/pending).
+     - Met. The warnings come from the series units' inner nodes during ngspice's first direct
+       Newton attempt at an operating point, before gmin stepping, and leave the converged
+       operating point unchanged. One ``signoff sim signoff/firmchop.toml main --corner ff_hot``
+       run printed 316 of them, and the same run at tt none (design notes).
    * - D10
      - The input pair's n-well on tail has no capacitance to substrate in the extraction and no
        guard ring.
@@ -368,7 +394,11 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
      - A p+ guard ring around the quad's well and the well's capacitance in the extraction or an
        element for it.
      - LVS and the extraction of core; the offset row.
-     - Not covered yet: the fix and its run are not built (signoff/pending).
+     - Met. The quad's well sits in a p+ ring tied to vss, and the chopper drivers face away
+       from the stage. Magic's extraction gives no n-well capacitance, so ``layout/wells.py``
+       adds 58.8 fF from tail to vss to the merged netlists of the input stage and core, from the
+       drawn well (669 um2, 126 um) and the kit's n-well junction at 2.4 V. DRC and LVS of
+       input_stage and core pass, and the offset row runs on the core with it.
 
 Corner crossings
 ----------------
