@@ -345,8 +345,12 @@ four cap_cmim units of 44.7 x 44.7 um, and the two arrays are mirror images abou
 where their bottom plates join out. The output devices stand below them in their own guard
 rings, an n+ ring on vdd around the PMOS and a p+ ring on vss around the NMOS. out, vdd and vss
 run on buses 13 um wide, 1 mA/um for 1 mA of load and up to 12 mA of short-circuit current, half
-the kit's rating for Metal2 to Metal5. ``signoff run signoff/core.toml`` signs the three drawn
-cells off alone, with zero DRC errors, an LVS match and their function rows at every corner.
+the kit's rating for Metal2 to Metal5. In the class-AB control the floating pair, its copy and the
+diode-connected stack device of each loop stand in one row of single-finger diffusions, NMOS
+below and PMOS above, in the order stack, pair, copy, copy, pair, stack with the right half
+mirrored, so that all three share one centroid. gp and gn leave at the top edge and c1 and c1n
+at the bottom edge. ``signoff run signoff/core.toml`` signs the drawn cells off alone, with zero
+DRC errors, an LVS match and their function rows at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -363,6 +367,9 @@ cells off alone, with zero DRC errors, an LVS match and their function rows at e
    * - output_stage
      - 229.0 x 139.5 um
      - 31946 um2
+   * - class_ab_control
+     - 131.4 x 40.4 um
+     - 5307 um2
 
 .. figure:: input_stage.png
 
@@ -375,6 +382,10 @@ cells off alone, with zero DRC errors, an LVS match and their function rows at e
 .. figure:: output_stage.png
 
    The output stage as drawn (``make layout-pictures``).
+
+.. figure:: class_ab_control.png
+
+   The class-AB control as drawn (``make layout-pictures``).
 
 Exceptions
 ----------

@@ -334,3 +334,26 @@ against 5%. The ripple loop demodulates the chopped ripple and does not act on a
 per-period averages remove the main loop's own ringing near 300 kHz, whose phase margin stays at
 77.8 deg even with the small Miller capacitors at gain 100. No fix is built: the row stays, and
 signoff/pending says that it catches no known wrong circuit.
+
+Class-AB copy faults unseen by the output current
+-------------------------------------------------
+
+The first class_ab_control_cell bench drove c1 from a mirror diode and gp from its mirror output,
+and judged only the output NMOS current. A missing xcp_copy left that current at 62.8 uA at tt,
+the nominal value, because the copy carries the diode branch alone and moves only c1n, here by
+64 mV. The bench now adds a replica of the output NMOS with its gate on c1n, which the copy holds
+at gn within 10 mV, and the figure is the one of the two currents further from 60 uA. On test
+copies of the schematic at every corner, each missing or miswired device of the pair, the copy
+or the stacks, and either bias gate tied off, gives under 43 uA or over 140 uA, against 61.4 to
+68.8 uA for the cell as drawn and a band of 50 to 80 uA.
+
+Thick-oxide and implant slivers between class-AB rows
+-----------------------------------------------------
+
+The first drawing of the class-AB control had four kinds of DRC error: a 0.14 um gap in pSD
+between the PMOS pair row and xrp1 beside it (pSD.b), a 0.86 um notch in the thick-gate oxide
+where the PMOS source row meets xrp1 (TGO.f), the small Metal2 pads of the bias-gate vias
+(M2.d), and, once one thick-oxide region covered the whole cell, an n-well enclosure of 0.35 um
+around the PMOS taps where 0.62 um is needed inside thick oxide (NW.e1). The gap is now filled
+with pSD, the thick oxide is drawn in one piece over every row, the vias have 0.3 by 0.6 um of
+Metal2, and the well starts 0.62 um below the tap.

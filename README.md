@@ -10,9 +10,9 @@ to the 200 kHz chopping frequency. A ripple-reduction loop senses the chop rippl
 stage's held offset leaves at the output, demodulates it, and feeds back a current into the
 folding nodes that cancels the offset before it is modulated. The pin rrl enables it.
 
-The core, the chopper and the input stage, and the output stage are drawn in klayout.db with the
-kit's PCells and simulated from their extraction. The class-AB control, bias, divider and ripple
-loop stay schematic. A real-number SystemVerilog model takes its parameters from block simulations at each
+The core, the chopper and the input stage, the class-AB control and the output stage are drawn
+in klayout.db with the kit's PCells and simulated from their extraction. The bias, divider and
+ripple loop stay schematic. A real-number SystemVerilog model takes its parameters from block simulations at each
 corner and carries the long records. The datasheet, doc/datasheet.rst, describes the IP for its
 users and holds every figure with the run that made it.
 
@@ -149,7 +149,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws each drawn cell (chopper, input_stage, output_stage) into build/gds |
+| `make layout` | draws each drawn cell (chopper, input_stage, class_ab_control, output_stage) into build/gds |
 | `make extract` | extracts the drawn cells with `signoff extract` and merges their fingers into build/merged/ |
 | `make layout-pictures` | writes a picture of each drawn cell to doc, such as doc/chopper.png |
 | `make bench BENCH=offset CORNER=ss_hot` | one bench at one corner |
@@ -181,8 +181,8 @@ stretch row ripple_goal, the ripple that a fast output step leaves, the stopped-
 taken after a transient because its operating point does not converge at the cold corners, the
 model's missing ripple loop, the characterisation tables, which predate the loop, a long run of
 the integrator's common-mode hold, and the row step_overshoot, which no wrong circuit tried so
-far fails. The cells that are not drawn yet (core, ripple_loop, class_ab_control, bias,
-divider, opamp and firmchop) and the faults of the design review whose fixes are not built
+far fails. The cells that are not drawn yet (core, ripple_loop, bias, divider, opamp and
+firmchop) and the faults of the design review whose fixes are not built
 (D1 to D3, D8 to D10 and S2) are listed as well, and so is a CI run on 2 cores. Five runs of
 `.ci/run` in a fresh clone between commits 1150b94 and 5aac886 took 26 min 16 s to 28 min 16 s on
 8 cores (doc/design_review.rst, R6).
