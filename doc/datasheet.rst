@@ -338,7 +338,7 @@ Ripple filtering
 Layout
 ------
 
-Every block but the bias and the class-AB control is drawn by the scripts under layout/ with
+Every block but the bias is drawn by the scripts under layout/ with
 the kit's PCells, one module a cell. The input pair is a common-centroid quad ABBA ABBA ABBA ABBA
 with dummies in an n-well of its own on tail, inside a p+ guard ring on vss, the sinks are
 interdigitated in seven rows, and the chopper is mirror-symmetric. The cell core places the input
@@ -354,9 +354,13 @@ rings, an n+ ring on vdd around the PMOS and a p+ ring on vss around the NMOS. o
 run on buses 13 um wide, 1 mA/um for 1 mA of load and up to 12 mA of short-circuit current, half
 the kit's rating for Metal2 to Metal5. The divider's 20 units stand in one row with a dummy at
 each end, the series and parallel units interleaved, with fb taken at the units' terminals. The
-ripple loop's capacitors are arrays of equal units, mirrored about its axis. ``signoff run
-signoff/core.toml`` signs every drawn cell off alone, with zero DRC errors, an LVS match and its
-function row at every corner.
+ripple loop's capacitors are arrays of equal units, mirrored about its axis. In the class-AB
+control the floating pair, its copy and the diode-connected stack device of each loop stand in
+one row of single-finger diffusions, NMOS below and PMOS above, in the order stack, pair, copy,
+copy, pair, stack with the right half mirrored, so that all three share one centroid. gp and gn
+leave at the top edge and c1 and c1n at the bottom edge. ``signoff run signoff/core.toml`` signs
+every drawn cell off alone, with zero DRC errors, an LVS match and its function row at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +386,9 @@ function row at every corner.
    * - core
      - 338.3 x 410.3 um
      - 138800 um2
+   * - class_ab_control
+     - 131.4 x 40.4 um
+     - 5307 um2
 
 .. figure:: input_stage.png
 
@@ -399,6 +406,10 @@ function row at every corner.
 
    The core as drawn, with the three choppers, the input stage and the ripple loop
    (``make layout-pictures``).
+
+.. figure:: class_ab_control.png
+
+   The class-AB control as drawn (``make layout-pictures``).
 
 Exceptions
 ----------
