@@ -66,9 +66,4 @@ xcvcn vcn vss cap_cmim w=52u l=52u ; 4 pF against the cascode gate-source charge
 xcvbp vbp vdd cap_cmim w=36u l=36u ; 1.9 pF
 xcvcp vcp vdd cap_cmim w=52u l=52u ; 4 pF against the cascode gate-source charge
 
-* estimated wire loads
-cw_vbp vbp vss 100f
-cw_vbn vbn vss 100f
-cw_vcp vcp vss 100f
-cw_vcn vcn vss 100f
 .ends bias

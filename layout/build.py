@@ -8,7 +8,7 @@ import os
 
 from draw import new_layout, picture, write
 
-CELLS = ["chopper", "input_stage", "divider"]
+CELLS = ["chopper", "input_stage", "divider", "bias"]
 
 
 def main():
