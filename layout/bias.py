@@ -1,8 +1,6 @@
 """Drawn bias: beta multiplier, source gate, cascode gate replicas, start-up and decoupling."""
 
-import klayout.db as db
-
-from draw import Drawing, MosRow, nm
+from draw import Drawing, MosRow
 
 # Heights, bottom to top: vss rail, the vbn row, channel A (one Metal2 track a net, joined by Metal3
 # risers to the device tracks above and below), then a band holding the other NMOS and the PMOS
@@ -40,11 +38,6 @@ PAD = (-0.43, -0.13)  # the PCell's Metal1 over the contact bar, below the unit
 LANDING = 18.75  # vias down to channel A
 RES_X = 185.0
 CAP_X = 281.0
-
-
-def top_metal(drawing, x1, y1, x2, y2):
-    layer = drawing.layout.layer(126, 0)
-    drawing.cell.shapes(layer).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
 
 
 def riser(drawing, x, y1, y2, bottom=("Metal2", "Metal2")):
@@ -343,7 +336,7 @@ def capacitor(drawing, x, side, net, plate):
     pad = CAP_Y - 2.0
     drawing.via(x + 2.0, pad, "Metal3", "TopMetal1")
     drawing.rect("Metal4", x + 1.8, pad - 0.2, x + 2.2, pad + 0.2)  # the stack's own is below the minimum area
-    top_metal(drawing, x + 2.0 - 0.82, pad - 0.82, x + 2.0 + 0.82, CAP_Y + 1.2)
+    drawing.rect("TopMetal1", x + 2.0 - 0.82, pad - 0.82, x + 2.0 + 0.82, CAP_Y + 1.2)
     riser(drawing, x + 2.0, pad, CHANNEL[net], bottom=("Metal3", "Metal2"))
     x_plate = x + side - 2.0
     if plate == "vss":

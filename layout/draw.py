@@ -7,8 +7,18 @@ import sys
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
 
+import shutil
+import tempfile
+
 import klayout.db as db
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+# and deletes them after loading, so builds that start together (parallel faults) break each other.
+# Each process loads it from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells-")
 import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.label": (8, 25),
