@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-DRAWN := chopper input_stage divider output_stage class_ab_control ripple_loop core
+DRAWN := chopper input_stage divider output_stage class_ab_control bias ripple_loop core
 # merged netlists that hold the input pair, which get its n-well capacitance
 WELLS := input_stage core
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
