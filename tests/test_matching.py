@@ -34,6 +34,16 @@ def fingers(build, folder, cell):
     return json.loads(listed.stdout)
 
 
+def patched_copy(folder, patch, trees=("layout",)):
+    """A copy of the project's trees in folder with a planted patch from tests/faults applied."""
+    for tree in trees:
+        shutil.copytree(ROOT / tree, folder / tree, ignore=shutil.ignore_patterns("__pycache__"))
+    fault = ROOT / "tests/faults" / patch
+    patched = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(fault)], capture_output=True, text=True,
+                             timeout=30)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+
 def select(found, kind, gate, nets):
     """The fingers of the one group of this type and gate whose source and drain nets include nets."""
     groups = {}
@@ -124,11 +134,7 @@ def test_chopper(tmp_path):
 
 
 def test_quad_fault_is_found(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    fault = ROOT / "tests/faults/quad_drain_on_f2.patch"
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], capture_output=True, text=True,
-                             timeout=30)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    patched_copy(tmp_path, "quad_drain_on_f2.patch")
 
     problems, lines = input_stage_problems(fingers(tmp_path / "layout/build.py", tmp_path / "gds", "input_stage"))
     assert ("pair", "centroid") in {item[:2] for item in problems}, report(problems, lines)

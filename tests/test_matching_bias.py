@@ -1,7 +1,4 @@
-import shutil
-import subprocess
-
-from test_matching import ROOT, TOLERANCE, centroid, fingers, report
+from test_matching import ROOT, TOLERANCE, centroid, fingers, patched_copy, report
 
 # mirror groups: type, gate, supply, and the width of each device in um keyed by its drain net where the
 # net is a port; the drains of the others (core, kick, diode) carry no label
@@ -81,11 +78,7 @@ def test_bias(tmp_path):
 
 
 def test_bias_finger_moved_is_found(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    fault = ROOT / "tests/faults/bias_source_finger_moved.patch"
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], capture_output=True, text=True,
-                             timeout=30)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    patched_copy(tmp_path, "bias_source_finger_moved.patch")
 
     problems, lines = bias_problems(fingers(tmp_path / "layout/build.py", tmp_path / "gds", "bias"))
     assert ("vbp", "centroid") in {item[:2] for item in problems}, report(problems, lines)

@@ -1,7 +1,4 @@
-import shutil
-import subprocess
-
-from test_matching import ROOT, TOLERANCE, centroid, describe, fingers, report, select
+from test_matching import ROOT, TOLERANCE, centroid, describe, fingers, patched_copy, report, select
 
 PORTS = {"gp", "gn", "c1", "c1n"}
 
@@ -63,11 +60,7 @@ def test_class_ab_control(tmp_path):
 
 
 def test_moved_copy_finger_is_found(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    fault = ROOT / "tests/faults/class_ab_copy_finger_moved.patch"
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], capture_output=True, text=True,
-                             timeout=30)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    patched_copy(tmp_path, "class_ab_copy_finger_moved.patch")
 
     problems, lines = problems_of(fingers(tmp_path / "layout/build.py", tmp_path / "gds", "class_ab_control"))
     assert ("nmos pair", "centroid") in {item[:2] for item in problems}, report(problems, lines)

@@ -3,7 +3,7 @@ import json
 import shutil
 import subprocess
 
-from test_matching import PYTHON, ROOT
+from test_matching import PYTHON, ROOT, patched_copy
 
 COUNTS = {"series": 11, "parallel": 9, "dummy": 2}
 
@@ -80,11 +80,7 @@ def test_divider(tmp_path):
 
 
 def test_divider_swap_is_found(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    fault = ROOT / "tests/faults/divider_slots_swapped.patch"
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], capture_output=True, text=True,
-                             timeout=30)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    patched_copy(tmp_path, "divider_slots_swapped.patch")
 
     problems, lines = divider_problems(units(tmp_path / "layout/build.py", tmp_path / "gds"),
                                        stated_residual(tmp_path / "layout/divider.py"))

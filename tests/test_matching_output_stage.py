@@ -1,8 +1,7 @@
 import json
-import shutil
 import subprocess
 
-from test_matching import PYTHON, ROOT, TOLERANCE, centroid, describe, fingers, report, select
+from test_matching import PYTHON, ROOT, TOLERANCE, centroid, describe, fingers, patched_copy, report, select
 
 # output devices: type, gate, source and drain nets, fingers, total width and length in um
 DEVICES = [
@@ -100,11 +99,7 @@ def test_output_stage(tmp_path):
 
 
 def test_moved_capacitor_unit_is_found(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    fault = ROOT / "tests/faults/miller_unit_moved.patch"
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], capture_output=True, text=True,
-                             timeout=30)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    patched_copy(tmp_path, "miller_unit_moved.patch")
 
     problems, lines = check(tmp_path / "layout/build.py", tmp_path / "gds")
     assert ("capacitors", "centroid") in {item[:2] for item in problems}, report(problems, lines)

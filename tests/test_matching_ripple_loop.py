@@ -1,7 +1,4 @@
-import shutil
-import subprocess
-
-from test_matching import ROOT, TOLERANCE, centroid, chopper_problems, fingers, report
+from test_matching import ROOT, TOLERANCE, centroid, chopper_problems, fingers, patched_copy, report
 
 # matched pairs: name, type, length and width of one finger in um, width a side
 PAIRS = [
@@ -72,11 +69,7 @@ def test_ripple_loop(tmp_path):
 
 
 def test_integrator_finger_fault_is_found(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    fault = ROOT / "tests/faults/integrator_finger_moved.patch"
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], capture_output=True, text=True,
-                             timeout=30)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    patched_copy(tmp_path, "integrator_finger_moved.patch")
 
     found = fingers(tmp_path / "layout/build.py", tmp_path / "gds", "ripple_loop")
     problems, lines = ripple_loop_problems(found)

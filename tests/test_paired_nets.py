@@ -4,12 +4,13 @@ import subprocess
 from pathlib import Path
 
 from measure.coupling import LIMIT_UV, paired_sums, read_sensitivities, report
+from test_matching import patched_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 EXTRACTED = ROOT / "build/extracted/core.spice"
 SENSITIVITIES = ROOT / "tests/cases/pair_sensitivities.toml"
-FAULT = ROOT / "tests/faults/fold_pair_unmatched.patch"
+FAULT = "fold_pair_unmatched.patch"
 
 
 def largest(text):
@@ -25,13 +26,9 @@ def test_core_pairs_within_budget():
 
 
 def test_unmatched_fold_pair_is_found(tmp_path):
-    for folder in ("layout", "cells"):
-        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patched_copy(tmp_path, FAULT, trees=("layout", "cells"))
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff/core.limits.toml", tmp_path / "signoff")
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULT)], capture_output=True, text=True,
-                             timeout=30)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
 
     drawn = subprocess.run([PYTHON, "layout/build.py", "build/gds"], cwd=tmp_path, capture_output=True, text=True,
                            timeout=600)

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from test_matching import PYTHON, ROOT
+from test_matching import PYTHON, ROOT, patched_copy
 
 sys.path.insert(0, str(ROOT / "layout"))
 import wires  # noqa: E402
@@ -60,10 +60,6 @@ def test_divider(tmp_path):
 
 
 def test_narrow_ref_bus_is_found(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    fault = ROOT / "tests/faults/divider_ref_bus_narrow.patch"
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], capture_output=True, text=True,
-                             timeout=30)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    patched_copy(tmp_path, "divider_ref_bus_narrow.patch")
     leg = fb_leg(build(tmp_path / "layout", tmp_path / "gds"))
     assert leg.wire > FB_LEG, f"{leg.wire:.3f} Ohm"

@@ -10,10 +10,11 @@ to the 200 kHz chopping frequency. A ripple-reduction loop senses the chop rippl
 stage's held offset leaves at the output, demodulates it, and feeds back a current into the
 folding nodes that cancels the offset before it is modulated. The pin rrl enables it.
 
-The core, the chopper and the input stage, the class-AB control and the output stage are drawn
-in klayout.db with the kit's PCells and simulated from their extraction. The bias, divider and
-ripple loop stay schematic. A real-number SystemVerilog model takes its parameters from block simulations at each
-corner and carries the long records. The datasheet, doc/datasheet.rst, describes the IP for its
+Every block is drawn in klayout.db with the kit's PCells and simulated from its C-only extraction:
+the chopper, the input stage, the ripple loop, the core that joins them, the class-AB control,
+the output stage, the bias and the divider. opamp and firmchop, which join the blocks, are not
+drawn yet, so their wiring is a netlist with estimated loads. A real-number SystemVerilog model
+takes its parameters from block simulations at each corner and carries the long records. The datasheet, doc/datasheet.rst, describes the IP for its
 users and holds every figure with the run that made it.
 
 ## Block diagram
@@ -149,11 +150,12 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws each drawn cell (chopper, input_stage, class_ab_control, output_stage) into build/gds |
-| `make extract` | extracts the drawn cells with `signoff extract` and merges their fingers into build/merged/ |
+| `make layout` | draws each drawn cell (chopper, input_stage, divider, output_stage, class_ab_control, bias, ripple_loop, core) into build/gds |
+| `make extract` | extracts the drawn cells with `signoff extract`, merges their fingers into build/merged/ and adds the input pair's n-well capacitance |
 | `make layout-pictures` | writes a picture of each drawn cell to doc, such as doc/chopper.png |
 | `make bench BENCH=offset CORNER=ss_hot` | one bench at one corner |
 | `make review-r1` (r2, r6, r7, stress, fault_model, mismatch, stretch, d4, d5, d6, d7, states, overshoot, stopped) | a design review run on the schematics |
+| `make review-coupling` | the offset's sensitivity to clock coupling onto the core's paired nets, on the extracted core, outside CI, into tests/cases/pair_sensitivities.toml |
 | `make crossings` | the corner crossings on the extracted core, outside CI |
 | `make characterise` | the datasheet figures (input currents, common-mode range, CMRR, PSRR) on the extracted core, outside CI, into doc/generated/characterisation.rst |
 | `make datasheet` | the datasheet's tables and curves from the last sign-off run |
@@ -164,11 +166,11 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
-| layout/ | the klayout.db script of the drawn core, the finger merge and the extraction configuration |
+| layout/ | one klayout.db script a drawn cell with their shared helpers, the finger merge, the n-well stand-in, the wire-resistance computation and the extraction configuration |
 | benches/ | ngspice decks of the sign-off rows and of the characterisation, and in benches/model those of the model's block simulations |
 | measure/ | measurement scripts that the decks' post steps call, `python3 -m measure BENCH` |
 | model/ | the real-number model, its bench top, the model bench (`python3 -m model.bench`) and the long records |
-| signoff/ | sign-off configurations of the amplifier and of the drawn core, their locked limits and the open items |
+| signoff/ | sign-off configurations of the amplifier and of the drawn cells, their locked limits, the drawn cells' own rows and the open items |
 | review/ | design review decks, their configuration and `runs.py` |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet with its generated tables in doc/generated, design review table, design notes, curves and pictures of the drawn cells |
@@ -181,8 +183,8 @@ stretch row ripple_goal, the ripple that a fast output step leaves, the stopped-
 taken after a transient because its operating point does not converge at the cold corners, the
 model's missing ripple loop, the characterisation tables, which predate the loop, a long run of
 the integrator's common-mode hold, and the row step_overshoot, which no wrong circuit tried so
-far fails. The cells that are not drawn yet (core, ripple_loop, bias, divider, opamp and
-firmchop) and the faults of the design review whose fixes are not built
-(D1 to D3, D8 to D10 and S2) are listed as well, and so is a CI run on 2 cores. Five runs of
+far fails. opamp and firmchop, which are not drawn yet, the wiring resistance of the top cell
+(D3) and the faults of the design review whose fixes are not built (D8 and S2) are listed as
+well, and so is a CI run on 2 cores. Five runs of
 `.ci/run` in a fresh clone between commits 1150b94 and 5aac886 took 26 min 16 s to 28 min 16 s on
 8 cores (doc/design_review.rst, R6).
