@@ -354,7 +354,10 @@ minus 0.3 V) conduct.
 The stress run now writes every node of the amplifier and takes the largest difference between
 two nodes at any time point, which bounds the voltage across every device. That run found the
 ripple loop's logic outside the rail as well: rst at 3.643 V at rrl's edge and runa at -61 mV at
-the first clock edge, so 3.673 V between two nodes.
+the first clock edge, so 3.673 V between two nodes. Both are small nodes whose inputs' edges
+couple through the gate-drain capacitance. A PMOS gate capacitor of 12/4 um on runa and an NMOS
+one of 4/4 um on rst hold them within 20 mV of the rail (a 4/4 um PMOS on runa left -32 mV). The
+run then gives 3.6242 V across the worst device, an output NMOS of a chopper driver.
 
 vmax warnings of the divider's units
 ------------------------------------
@@ -420,3 +423,36 @@ where the PMOS source row meets xrp1 (TGO.f), the small Metal2 pads of the bias-
 around the PMOS taps where 0.62 um is needed inside thick oxide (NW.e1). The gap is now filled
 with pSD, the thick oxide is drawn in one piece over every row, the vias have 0.3 by 0.6 um of
 Metal2, and the well starts 0.62 um below the tap.
+
+Divider's string links
+----------------------
+
+The first drawing of the divider joined each series unit to the next with two Via1 at each end,
+which gave 262 Ohm in the out path, 0.26% of gain. Landings of 15 vias and links 1.4 um wide
+brought it to 33 Ohm, 0.033%. The first wire-resistance solve tied terminals with large
+conductances and read 94 Ohm for the same path, because the system was ill-conditioned. Tied
+cells are now merged into one node, and the tied edges get cells of 1 nm so that a strip is not
+read half a cell short.
+
+A unit dropped in the schematic alone now fails LVS, because signoff compares the summed length
+of series resistors, so the planted fault drops the unit in the schematic and shorts it in the
+drawing, which keeps LVS matched and leaves the function row to catch it (gain 91.0).
+
+Bias mirrors and start-up
+-------------------------
+
+Fingers that share a drain come in pairs, so the five vbn mirror devices, with five pairs each,
+could not share a centroid by mirror symmetry alone. xmn5's odd fifth finger now stands alone in
+the middle of the row, 1.5 pitches from its neighbours, which brings all five centroids together.
+The first drawing left the three vbp gates open, because the jog from the drain track landed
+beyond the gate bar's Metal1, and shorted kick to vdd where the pull-up stack's vdd riser
+overlapped its riser. A bench of operating points alone passed with the start-up device's gate
+tied to vss, because the operating point lands in the running state anyway, so the bias bench
+reads the unit current after a supply ramp from zero.
+
+Parallel builds of the kit's PCells
+-----------------------------------
+
+The kit's PCell library writes its preprocessed modules under fixed names in /tmp and deletes
+them, so two layout builds at once, as in parallel fault runs, failed at random. layout/draw.py
+now loads the library from a temporary folder of each process's own.

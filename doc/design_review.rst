@@ -336,7 +336,10 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
        -1.57 uV per fF (tt) and -2.41 uV per fF (ss_hot) for f1, -2.0 and -3.2 for m1, -0.03
        and +0.17 for ga, and under 0.03 for s1 and t1, all within the hand bounds. The planted
        spur of f1 beside the clock gives 3.70 fF of difference and -8.9 uV, and the test fails
-       on it.
+       on it. The core's own row core_function (closed-loop gain with the clock held
+       high and low) gives 99.993 V/V at tt, and -0.017 V/V with the fold chopper's outputs
+       swapped in a test copy of cells/core.spice (``signoff sim signoff/core.toml core_cell
+       --corner tt --schematic``).
    * - D2
      - At ff_hot the clock drivers' phase nodes reach 3.66 V, above 3.3 V plus 10%.
      - medium

@@ -15,7 +15,7 @@ import klayout.db as db
 AREA = (70.13e-18, 0.3357, 0.3874)  # F per um2, vj, mj
 SIDEWALL = (471.3e-18, 0.6372, 0.2843)  # F per um, php, mjsw
 BIAS = 2.4
-TAIL = re.compile(r"^(?:\w*_)?(?:xstage_)?tail$")
+TAIL = re.compile(r"^(?:\w+_)?tail$")
 
 
 def junction(value, potential, grading):
@@ -50,7 +50,7 @@ def main(arguments):
     with open(arguments[1]) as netlist:
         lines = netlist.read().splitlines()
     nets = {field for line in lines if line[:1] in "XxCcRr" for field in line.split()[1:4]}
-    tails = sorted(net for net in nets if TAIL.match(net) and not net.endswith(("itail", "gtail")))
+    tails = sorted(net for net in nets if TAIL.match(net))
     if len(tails) != 1:
         raise SystemExit(f"{arguments[1]}: {len(tails)} tail nets ({' '.join(tails)})")
     vss = "vss" if "vss" in nets else None
