@@ -2,8 +2,6 @@
 
 from draw import Drawing, MosRow, centred_box, nm, subcell, via1, via2, db
 
-EXTRA_LAYERS = {"Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
-
 # Floor plan in um, bottom to top, mirror-symmetric about x = 0 from the chopper upwards:
 #   logic block (detectors and rst: NMOS row, channel of M2 tracks, PMOS row, small caps above)
 #   sense chopper on the axis between the sense arrays (sa left, sb right)
@@ -64,14 +62,6 @@ LOGIC = [
 ]
 LOGIC_X0 = -93.0
 LOGIC_GAP = 1.2
-
-
-def rect(drawing, layer, x1, y1, x2, y2):
-    if layer in EXTRA_LAYERS:
-        index = drawing.layout.layer(*EXTRA_LAYERS[layer])
-        drawing.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-    else:
-        drawing.rect(layer, x1, y1, x2, y2)
 
 
 def logic_track(net):
@@ -214,11 +204,11 @@ def cap_array(drawing, side, spec):
             drawing.pcell("cmim", left, y0 + row * (unit + CAP_GAP), w=f"{unit:g}u", l=f"{unit:g}u")
     far = inner + 2 * unit + CAP_GAP
     top = y0 + 2 * unit + CAP_GAP
-    rect(drawing, "Metal5", side * (inner - 0.6), y0 - 0.6, side * (far + 0.6), top + 0.6)
+    drawing.rect("Metal5", side * (inner - 0.6), y0 - 0.6, side * (far + 0.6), top + 0.6)
     middle = inner + unit + CAP_GAP / 2
     for offset in (unit / 2, unit * 1.5 + CAP_GAP):
-        rect(drawing, "TopMetal1", side * (middle - 2.0), y0 + offset - 2.0, side * (middle + 2.0), y0 + offset + 2.0)
-        rect(drawing, "TopMetal1", side * (inner + offset - 2.0), y0 + unit - 1.0, side * (inner + offset + 2.0),
+        drawing.rect("TopMetal1", side * (middle - 2.0), y0 + offset - 2.0, side * (middle + 2.0), y0 + offset + 2.0)
+        drawing.rect("TopMetal1", side * (inner + offset - 2.0), y0 + unit - 1.0, side * (inner + offset + 2.0),
              y0 + unit + CAP_GAP + 1.0)
     return side * (inner - 0.6), y0 - 0.6, side * (far + 0.6), top + 0.6
 
@@ -231,7 +221,7 @@ def tower(drawing, x, y, bottom, top, rows=1):
     drawing.via(x, y, bottom, top, rows=rows)
     for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
         if layer in ("Metal2", "Metal3", "Metal4"):
-            rect(drawing, layer, x - 0.21, y - 0.21 - 0.12 * (rows - 1), x + 0.21, y + 0.21 + 0.12 * (rows - 1))
+            drawing.rect(layer, x - 0.21, y - 0.21 - 0.12 * (rows - 1), x + 0.21, y + 0.21 + 0.12 * (rows - 1))
 
 
 def stack(drawing, x, y, top):
@@ -246,14 +236,14 @@ def capacitors(drawing):
         # sense node: top plates to a stack above the chopper, M3 over to the chopper's input column
         x_stack, y_stack = side * 10.5, CHOPPER_Y + 41.0
         inner_top = SENSE["x"] + 0.3
-        rect(drawing, "TopMetal1", side * inner_top, y_stack - 0.82, side * 9.68, y_stack + 0.82)
+        drawing.rect("TopMetal1", side * inner_top, y_stack - 0.82, side * 9.68, y_stack + 0.82)
         stack(drawing, x_stack, y_stack, "TopMetal1")
         drawing.rect("Metal3", side * 10.8, y_stack - 0.3, side * 6.5, y_stack + 0.3)
         drawing.rect("Metal3", side * 7.3, CHOPPER_Y + 37.6, side * 6.5, y_stack + 0.3)
 
         # bottom plates: out and ref from a tab on the outer side
         x_tab = sheet[2] + side * 2.0
-        rect(drawing, "Metal5", sheet[2] - side * 0.5, SENSE["y"] + 4.0, x_tab + side * 0.6, SENSE["y"] + 6.0)
+        drawing.rect("Metal5", sheet[2] - side * 0.5, SENSE["y"] + 4.0, x_tab + side * 0.6, SENSE["y"] + 6.0)
         stack(drawing, x_tab, SENSE["y"] + 5.0, "Metal5")
         drawing.rect("Metal3", x_tab - 0.5, SENSE["y"] + 4.5, x_tab + 0.5, SENSE["y"] + 5.5)
         drawing.label("Metal3", sense_bottom, x_tab, SENSE["y"] + 5.0)
@@ -263,20 +253,20 @@ def capacitors(drawing):
         sheet = cap_array(drawing, side, INTEGRATING)
         trunk = AXIS["ia" if side < 0 else "ib"]
         y_tab = INTEGRATING["y"] + 1.5
-        rect(drawing, "Metal5", sheet[0] + side * 0.5, y_tab - 0.6, trunk - side * 0.4, y_tab + 0.6)
+        drawing.rect("Metal5", sheet[0] + side * 0.5, y_tab - 0.6, trunk - side * 0.4, y_tab + 0.6)
         stack(drawing, trunk, y_tab, "Metal5")
         x_stack, y_stack = AXIS[integ_top], sheet[3] + 2.0
         inner_top = INTEGRATING["x"] + 0.3
-        rect(drawing, "TopMetal1", side * (inner_top + 2.0), sheet[3] - 1.0, side * inner_top, y_stack + 0.82)
-        rect(drawing, "TopMetal1", side * (inner_top + 2.0), y_stack - 0.82, x_stack - side * 0.82, y_stack + 0.82)
+        drawing.rect("TopMetal1", side * (inner_top + 2.0), sheet[3] - 1.0, side * inner_top, y_stack + 0.82)
+        drawing.rect("TopMetal1", side * (inner_top + 2.0), y_stack - 0.82, x_stack - side * 0.82, y_stack + 0.82)
         stack(drawing, x_stack, y_stack, "TopMetal1")
 
     # ref from the sense array's tab round the outside of the integrating array to the stack at x = 2 on M4
     x_tab, y_tab = SENSE["x"] + 2 * SENSE["unit"] + CAP_GAP + 2.6, SENSE["y"] + 5.0
     stack(drawing, x_tab, y_tab, "Metal4")
-    rect(drawing, "Metal4", x_tab - 0.25, y_tab - 0.25, 94.25, y_tab + 0.25)
-    rect(drawing, "Metal4", 93.75, y_tab - 0.25, 94.25, y_stack + 0.25)
-    rect(drawing, "Metal4", AXIS["ref"] - 0.25, y_stack - 0.25, 94.25, y_stack + 0.25)
+    drawing.rect("Metal4", x_tab - 0.25, y_tab - 0.25, 94.25, y_tab + 0.25)
+    drawing.rect("Metal4", 93.75, y_tab - 0.25, 94.25, y_stack + 0.25)
+    drawing.rect("Metal4", AXIS["ref"] - 0.25, y_stack - 0.25, 94.25, y_stack + 0.25)
     return INTEGRATING["y"] + 2 * INTEGRATING["unit"] + CAP_GAP + 2.6
 
 
@@ -291,12 +281,12 @@ SMALL_CAPS = (
 def small_caps(drawing):
     for x, y, size, net, (x_top, y_top), (x_bottom, y_bottom) in SMALL_CAPS:
         drawing.pcell("cmim", x, y, w=f"{size:g}u", l=f"{size:g}u")
-        rect(drawing, "TopMetal1", x + size / 2, y_top - 0.82, x_top + 0.82, y_top + 0.82)
+        drawing.rect("TopMetal1", x + size / 2, y_top - 0.82, x_top + 0.82, y_top + 0.82)
         stack(drawing, x_top, y_top, "TopMetal1")
         track = logic_track(net)
         via2(drawing, x_top, track)
         drawing.rect("Metal3", x_top - 0.15, min(track, y_top) - 0.145, x_top + 0.15, max(track, y_top) + 0.145)
-        rect(drawing, "Metal5", x_bottom - 0.5, y_bottom, x_bottom + 0.5, y if y_bottom < y else y + size)
+        drawing.rect("Metal5", x_bottom - 0.5, y_bottom, x_bottom + 0.5, y if y_bottom < y else y + size)
         tower(drawing, x_bottom, y_bottom, "Metal1", "Metal5")
 
 
