@@ -44,7 +44,9 @@ wrdata bias_fast.dat idd
 
 alterparam ramp=1m
 reset
-tran 1u 1.06m
+* With the drawn core, steps of 1 and 2 us stopped at ff_cold near 1.4 V of supply with
+* "timestep too small" at inp; 0.2 us runs at every corner.
+tran 0.2u 1.06m
 let idd = -i(vdd)
 wrdata bias_slow.dat idd
 .endc

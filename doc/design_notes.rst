@@ -456,3 +456,17 @@ Parallel builds of the kit's PCells
 The kit's PCell library writes its preprocessed modules under fixed names in /tmp and deletes
 them, so two layout builds at once, as in parallel fault runs, failed at random. layout/draw.py
 now loads the library from a temporary folder of each process's own.
+
+Sign-off runs that lost their footing with the drawn core
+---------------------------------------------------------
+
+Three checks broke when the core was drawn and its flat extraction replaced the choppers, the
+input stage and the ripple loop in the amplifier. The row input_stage_function lost its cell,
+because its bench instantiated firmchop and so held the core's extraction but no input_stage;
+the bench now builds the amplifier from the blocks as opamp and core join them and holds the
+input stage's own extraction (101.9 dB at tt). The model bench's command was given no core, so
+its held.sp found no subcircuit; the core is now among its cells. The start-up bench's slow
+supply ramp stopped at ff_cold near 1.4 V of supply with "timestep too small" at inp, with the
+largest step at 1 us and at 2 us; at 0.2 us it runs at every corner (34.0 to 49.0 us of
+settling, bias_slow under 0.002%).
+
