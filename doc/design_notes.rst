@@ -470,3 +470,11 @@ supply ramp stopped at ff_cold near 1.4 V of supply with "timestep too small" at
 largest step at 1 us and at 2 us; at 0.2 us it runs at every corner (34.0 to 49.0 us of
 settling, bias_slow under 0.002%).
 
+
+The planted start-up fault still patched the bias schematic alone, so once the amplifier ran on
+the drawn bias, signoff refused every start-up run of the faulty copy as "not an extraction of
+this cell" and the fault counted as not caught. The patch now moves the gate riser of the
+start-up device from kick's channel track to vbn's as well, and the fault rebuilds the extraction.
+With the gate on its own source, the output has not settled when the start-up bench ends, 139 us
+after the ramp, at any of the five corners (the fault runs of ``signoff run signoff/firmchop.toml
+--only faults``), against 34 to 49 us as built and the row's 100 us.

@@ -67,8 +67,9 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
        output; the planted fault ``tests/faults/startup_gate_tied.patch``.
      - Met. A flat output gives no figure in the offset bench's tests, and a failing settle_us
        (the rest of the run after the ramp, a lower bound) in the start-up bench's. ``signoff
-       run`` counts the planted fault as caught: with the start-up device's gate on vbn the
-       output never settles at the corners where the bias does not start from leakage.
+       run`` counts the planted fault as caught: with the start-up device's gate on vbn, in the
+       schematic and in the drawn bias, the output has not settled when the bench ends 139 us
+       after the ramp, at any of the five corners.
    * - R4
      - The model's ripple would use the nominal chopped offset, three orders of magnitude below
        that of real samples.
