@@ -26,7 +26,7 @@ set wr_vecnames
 set numdgt=15
 save out ref src clkgen rrl
 
-tran 20n 241u
+tran 20n 181u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)
@@ -35,7 +35,7 @@ wrdata gain_pos.dat vout vin clk rrl
 
 alterparam vin=-10m
 reset
-tran 20n 241u
+tran 20n 181u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)

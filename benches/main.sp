@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save out ref src clkgen rrl vdd#branch
-tran 20n 241u
+tran 20n 181u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)

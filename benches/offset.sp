@@ -5,8 +5,8 @@ firmchop offset bench: input at the common mode, then a 1 mV step
 
 vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
-* zero for 48 periods, then 1 mV in the middle of a half period
-vsrc src ref pwl(0 0 241.25u 0 241.27u 1m)
+* zero for 36 periods, then 1 mV in the middle of a half period
+vsrc src ref pwl(0 0 181.25u 0 181.27u 1m)
 rsrc src inp 1k
 
 vclk clkgen 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
@@ -30,7 +30,7 @@ save out ref src clkgen rrl
 * The transient's first point is its operating point, with the clock low and rrl low, so
 * held_uv is read from it and needs no operating point of its own. The run ends six periods
 * of settling and five of averaging after the step.
-tran 20n 301u
+tran 20n 241u
 let vout = v(out) - v(ref)
 let vin = v(src) - v(ref)
 let clk = v(clkgen)

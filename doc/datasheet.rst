@@ -197,8 +197,8 @@ The table gives the largest ripple of 10 draws at each corner with rrl low and w
 from ``make review-states`` on the schematics, in which each draw runs 31 periods with rrl low
 and 26 with it high. These runs used Gm4 2 um long, before the common-mode diodes and the reset
 hold, none of which changes the integrator's offset or the sense chopper's charge. The ripple
-with rrl high in the electrical characteristics comes from the sign-off run, 16 periods later in
-each draw and with the core extracted.
+with rrl high in the electrical characteristics comes from the sign-off run, over the 10 periods
+that end 35 periods after rrl rises in each draw, with every block extracted.
 
 .. list-table:: Output ripple, largest of 10 draws, mV peak to peak, schematics
    :header-rows: 1

@@ -478,3 +478,17 @@ start-up device from kick's channel track to vbn's as well, and the fault rebuil
 With the gate on its own source, the output has not settled when the start-up bench ends, 139 us
 after the ramp, at any of the five corners (the fault runs of ``signoff run signoff/firmchop.toml
 --only faults``), against 34 to 49 us as built and the row's 100 us.
+
+Offset window on the settling tail
+----------------------------------
+
+After rrl rises, the residual offset of every draw falls within a few periods to a few microvolts
+and then creeps to its final value with a time constant of about six periods (ss_hot, draw 9:
+3.92 uV at period 14, 2.99 uV at period 24, 2.65 uV from period 40). The 30-period window that
+began 16 periods after rrl averaged part of that tail. On the 50 offset records of the sign-off
+run at 9103254 it read up to 0.186 uV away from the mean of the last 10 periods before the step,
+which stands in for the settled value. A 10-period window that begins 24 periods after rrl reads
+within 0.112 uV of it, and lets the offset bench step 12 periods earlier. The main, gain and
+offset benches use that window, and their runs are 25%, 25% and 20% shorter, which CI needed to
+stay within its 30 minutes once the start-up fault ran on the drawn bias. The main bench at tt
+gave the same gain and supply current to five digits.

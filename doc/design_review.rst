@@ -219,7 +219,7 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
        must move 3.3 pC as out follows ref.
      - high
      - rrl low through every operating point and the first period, raised at 1.25 periods, and
-       every averaging window 16 periods later. The integrator held in reset while the bias is
+       every averaging window at least 16 periods later (24 in the main, gain and offset benches). The integrator held in reset while the bias is
        down, and the clock-loss detectors preset to "lost" with it.
      - ``make review-d4``: the start-up bench with rrl tied to vdd on the schematics at the five
        corners, and a review copy that records vi and rst (tt, ss_cold, ss_hot). The row

@@ -23,8 +23,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.benches import (NOISE_FREQUENCY, NOMINAL_GAIN, RAMP_TOLERANCE, RIPPLE_BAND, RIPPLE_PERIODS,  # noqa: E402
-                              SETTLE_BAND, SETTLE_PERIODS)
+from measure.benches import (COUNT, NOISE_FREQUENCY, NOMINAL_GAIN, RAMP_TOLERANCE, RIPPLE_BAND,  # noqa: E402
+                              RIPPLE_PERIODS, SETTLE_BAND, SETTLE_PERIODS, SKIP)
 from measure.crossover import phase_margin, unity_crossover  # noqa: E402
 from measure.edges import settle_time  # noqa: E402
 from measure.interpolation import loglog  # noqa: E402
@@ -538,7 +538,7 @@ def model(run, limits, report, run_text):
              for name, label, unit, digits in MODEL_FIGURES]
     text = ("The model bench takes each parameter from a block simulation at the corner, with the chopper and the "
             "input stage from their extraction, and runs the model and the whole amplifier on transistors with 1 mV "
-            "at the input. Gains are averages over 30 whole chop periods from the 18th, which begins 16 whole "
+            f"at the input. Gains are averages over {COUNT} whole chop periods that begin {SKIP} whole "
             "periods after rrl rises.")
     lines = [comment(run_text, report), "", "Model parameters", "================", ""]
     lines += wrap(text) + [""]

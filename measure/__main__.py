@@ -28,7 +28,7 @@ def parser():
         bench.add_argument("--count", type=int, default=benches.COUNT, help="periods averaged before the step")
 
     step = choices.add_parser("step")
-    step.add_argument("--skip", type=int, default=benches.SKIP,
+    step.add_argument("--skip", type=int, default=benches.STEP_SKIP,
                       help="whole periods from rrl's rising edge to the earliest period of the step")
 
     sine = choices.add_parser("psrr_sine")

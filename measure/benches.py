@@ -11,8 +11,9 @@ from .interpolation import loglog
 from .records import read_record
 
 NOMINAL_GAIN = 100.0
-SKIP = 16
-COUNT = 30
+SKIP = 24
+COUNT = 10
+STEP_SKIP = 16
 ENABLE_SWING = 1.0
 DEAD_FRACTION = 0.1
 STEP_TOLERANCE = 0.1
@@ -255,7 +256,7 @@ def noise_devices(directory):
     return figures
 
 
-def step(directory, skip=SKIP, settle=10):
+def step(directory, skip=STEP_SKIP, settle=10):
     record, edges, _, start = chopped_record(directory, "step.dat", skip)
     time, output, source = record.column("time"), record.column("vout"), record.column("vin")
     before = step_index("step.dat", time, source, edges, start, skip)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from test_measure_common import (ENABLE, FIRST, HALF_EDGE, PERIOD, assert_no_figure, chop_grid, chop_square,
+from test_measure_common import (COUNT, ENABLE, FIRST, HALF_EDGE, PERIOD, assert_no_figure, chop_grid, chop_square,
                                  drop_column, enable, enable_corners, figures, garble, rising_times, run_command,
                                  run_in_process, write_record)
 
@@ -53,7 +53,8 @@ def test_inputs_swapped_pins_flip_the_offset_current(tmp_path):
 def test_inputs_window_after_settling(tmp_path):
     write_inputs(tmp_path, 200e-12, 200e-12)
     result = figures(run_in_process("inputs", tmp_path, "--skip", "5", "--count", "20"))
-    assert result["ib_na"] == pytest.approx(0.2 * (1 + 9 * 11 / 20), abs=1e-6)
+    settling = FIRST - (2 + 5)
+    assert result["ib_na"] == pytest.approx(0.2 * (1 + 9 * settling / 20), abs=1e-6)
 
 
 def test_inputs_dead_amplifier(tmp_path):
@@ -62,8 +63,8 @@ def test_inputs_dead_amplifier(tmp_path):
 
 
 def test_inputs_short_record(tmp_path):
-    write_inputs(tmp_path, -300e-12, 320e-12, edges=48)
-    assert_no_figure(run_in_process("inputs", tmp_path), "49 needed")
+    write_inputs(tmp_path, -300e-12, 320e-12, edges=FIRST + COUNT)
+    assert_no_figure(run_in_process("inputs", tmp_path), f"{FIRST + COUNT + 1} needed")
 
 
 def test_inputs_rrl_never_rises(tmp_path):
@@ -233,8 +234,8 @@ def test_cmrr_missing_column(tmp_path, column):
 
 def test_cmrr_rrl_too_late(tmp_path):
     write_cmrr(tmp_path, (2e-6, 0.5e-6, -4e-6))
-    write_stepped(tmp_path / "cmrr_low.dat", "vcm", 0.2, 2e-6, enable_at=ENABLE + PERIOD)
-    assert_no_figure(run_in_process("cmrr", tmp_path), "cmrr_low.dat: 29 whole periods before the step")
+    write_stepped(tmp_path / "cmrr_low.dat", "vcm", 0.2, 2e-6, after=FIRST + COUNT, enable_at=ENABLE + PERIOD)
+    assert_no_figure(run_in_process("cmrr", tmp_path), f"cmrr_low.dat: {COUNT - 1} whole periods before the step")
 
 
 def test_cmrr_garbled_line(tmp_path):

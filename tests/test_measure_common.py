@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
+from measure.benches import COUNT, SKIP  # noqa: E402
 from measure.averages import line_amplitude, period_average, window_average  # noqa: E402
 from measure.edges import first_edge_after, last_rise, rising_edges, settle_time, step_time  # noqa: E402
 from measure.records import read_record  # noqa: E402
@@ -22,9 +23,10 @@ from measure.records import read_record  # noqa: E402
 PERIOD = 5e-6
 HALF_EDGE = 2.5e-9
 
-# rrl rises 1.25 periods after the first clock edge, as in the decks, and the window opens 16 periods later
+# rrl rises 1.25 periods after the first clock edge, as in the decks, and the window opens SKIP periods after
+# the next edge
 ENABLE = 2e-6 + 1.25 * PERIOD
-FIRST = 18
+FIRST = 2 + SKIP
 FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
@@ -171,7 +173,7 @@ def test_window_from_rrl():
     time = chop_grid(rising, rising[-1] + 1e-6, breakpoints=enable_corners())
     enabled = last_rise(time, enable(time), 1.0)
     assert enabled == pytest.approx(ENABLE, rel=0, abs=1e-15)
-    assert first_edge_after(rising, enabled, 16) == FIRST
+    assert first_edge_after(rising, enabled, SKIP) == FIRST
     assert first_edge_after(rising, rising[3], 16) == 19
     assert last_rise(np.arange(5.0), np.array([0.0, 3.3, 0.0, 0.0, 3.3]), 1.0) == pytest.approx(3.5)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from test_measure_common import (ENABLE, FIRST, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, enable,
+from test_measure_common import (COUNT, ENABLE, FIRST, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, enable,
                                  enable_corners, figures, garble, rising_times, run_command, run_in_process,
                                  write_record)
 
@@ -13,7 +13,7 @@ def write_gain(directory, gain=GAIN, dead=(), falling_clock=False, disabled=()):
     rising = rising_times(50)
     time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=enable_corners())
     square = chop_square(time, rising)
-    middle = (rising[FIRST] + rising[FIRST + 30]) / 2
+    middle = (rising[FIRST] + rising[FIRST + COUNT]) / 2
     clock = 1.65 - 1.65 * square if falling_clock else 1.65 + 1.65 * square
 
     for name, level in (("gain_pos.dat", 1e-3), ("gain_neg.dat", -1e-3)):

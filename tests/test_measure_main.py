@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from test_measure_common import (ENABLE, FIRST, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column,
+from test_measure_common import (COUNT, ENABLE, FIRST, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column,
                                  enable, enable_corners, figures, garble, rising_times, run_command, run_in_process,
                                  steps, write_record)
 
@@ -18,7 +18,7 @@ def write_main(directory, edges=50, ripples=RIPPLES, dead=False, falling_clock=F
     rising = rising_times(edges)
     time = chop_grid(rising, rising[-1] + 3e-6, breakpoints=enable_corners(enable_at or ENABLE))
     square = chop_square(time, rising)
-    middle = (rising_times(50)[FIRST] + rising_times(50)[FIRST + 30]) / 2
+    middle = (rising_times(50)[FIRST] + rising_times(50)[FIRST + COUNT]) / 2
 
     # ripple at the chop frequency averages to 0 over whole periods, the drift only at the window's middle
     levels = [ripples[0], *ripples, *[ripples[-1]] * edges][:edges + 1]
@@ -94,7 +94,7 @@ def test_later_rrl_moves_the_window(tmp_path):
 def test_skip_and_count(tmp_path):
     rising, _ = write_main(tmp_path)
     result = figures(run_in_process("main", tmp_path, "--skip", "5", "--count", "10"))
-    shift = 40.0 * ((rising[7] + rising[17]) / 2 - (rising[FIRST] + rising[FIRST + 30]) / 2)
+    shift = 40.0 * ((rising[7] + rising[17]) / 2 - (rising[FIRST] + rising[FIRST + COUNT]) / 2)
     assert result["gain"] == pytest.approx(GAIN + shift / 1e-3, rel=1e-7)
 
 
@@ -104,8 +104,8 @@ def test_dead_amplifier(tmp_path):
 
 
 def test_short_record(tmp_path):
-    write_main(tmp_path, edges=48)
-    assert_no_figure(run_in_process("main", tmp_path), "49 needed")
+    write_main(tmp_path, edges=FIRST + COUNT)
+    assert_no_figure(run_in_process("main", tmp_path), f"{FIRST + COUNT + 1} needed")
 
 
 def test_rrl_never_rises(tmp_path):

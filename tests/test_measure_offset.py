@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from test_measure_common import (ENABLE, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, enable,
+from test_measure_common import (COUNT, ENABLE, FIRST, PERIOD, SKIP, assert_no_figure, chop_grid, chop_square, drop_column, enable,
                                  enable_corners, figures, garble, rising_times, run_command, run_in_process,
                                  steps, write_record)
 
@@ -14,7 +14,7 @@ PEDESTAL = 5e-6
 
 def offset_middle(rising, step):
     before = int(np.sum(rising <= step))
-    return (rising[before - 31] + rising[before - 1]) / 2
+    return (rising[before - 1 - COUNT] + rising[before - 1]) / 2
 
 
 def step_middle(rising, step):
@@ -57,7 +57,8 @@ def test_known_answer(tmp_path):
     assert list(result) == ["vos_uv", "held_uv", "ripple_mv", "line_200k_mv"]
     assert result["vos_uv"] == pytest.approx(vos, abs=1e-4)
     assert result["held_uv"] == pytest.approx(held, abs=1e-3)
-    assert result["vos_uv"] == pytest.approx(11.5, abs=0.1)
+    # by hand: the windows' middles lie 14.5 periods apart, so the step reads 97 + 20 V/s x 72.5 us / 1 mV
+    assert result["vos_uv"] == pytest.approx(97 * 17 / 98.45 - 5, abs=1e-3)
 
     # a square of 20 mV peak, the drift adding over the 9 periods between the outer half periods of the last 10
     assert result["ripple_mv"] == pytest.approx(40 + DRIFT * 9 * PERIOD * 1e3, abs=1e-3)
@@ -106,13 +107,15 @@ def test_dead_amplifier(tmp_path):
 
 
 def test_too_few_periods_after_rrl(tmp_path):
-    write_offset(tmp_path, after=47)
-    assert_no_figure(run_in_process("offset", tmp_path), "29 whole periods before the step from period 18")
+    write_offset(tmp_path, after=FIRST + COUNT - 1)
+    assert_no_figure(run_in_process("offset", tmp_path), f"{COUNT - 1} whole periods before the step from period {FIRST}")
 
 
 def test_later_rrl_leaves_too_few_periods(tmp_path):
-    write_offset(tmp_path, enable_at=ENABLE + PERIOD)
-    assert_no_figure(run_in_process("offset", tmp_path), "16 whole periods after rrl")
+    write_offset(tmp_path, after=FIRST + COUNT)
+    figures(run_in_process("offset", tmp_path))
+    write_offset(tmp_path, after=FIRST + COUNT, enable_at=ENABLE + PERIOD)
+    assert_no_figure(run_in_process("offset", tmp_path), f"{SKIP} whole periods after rrl")
 
 
 def test_ripple_periods_after_rrl(tmp_path):

@@ -1,11 +1,14 @@
 import numpy as np
 import pytest
 
-from test_measure_common import (ENABLE, FIRST, HALF_EDGE, PERIOD, assert_no_figure, chop_grid, chop_square,
+from test_measure_common import (ENABLE, HALF_EDGE, PERIOD, assert_no_figure, chop_grid, chop_square,
                                  drop_column, enable, enable_corners, figures, garble, rising_times, run_command,
                                  run_in_process, steps, write_record)
 
+from measure.benches import STEP_SKIP
+
 GAIN = 100.5
+STEP_FIRST = 2 + STEP_SKIP
 OUTPUT_OFFSET = 2e-3
 
 # per-period output averages after the step, as parts of the step: a slow first period, a 4% overshoot, then
@@ -13,7 +16,7 @@ OUTPUT_OFFSET = 2e-3
 EXCESS = [-0.2, 0.04, 0.015, 0.005, -0.002] + [0.0] * 30
 
 
-def write_step(directory, excess=EXCESS, level=1e-3, gain=GAIN, after=FIRST, edges=50, falling_clock=False,
+def write_step(directory, excess=EXCESS, level=1e-3, gain=GAIN, after=STEP_FIRST, edges=50, falling_clock=False,
                enable_at=ENABLE, dead=False):
     rising = rising_times(edges)
     step = rising[after] + 0.25 * PERIOD
@@ -57,12 +60,12 @@ def test_inverted_clock_moves_the_periods(tmp_path):
 
 
 def test_step_too_soon_after_rrl(tmp_path):
-    write_step(tmp_path, after=FIRST - 1)
-    assert_no_figure(run_in_process("step", tmp_path), "16 whole periods after rrl")
+    write_step(tmp_path, after=STEP_FIRST - 1)
+    assert_no_figure(run_in_process("step", tmp_path), f"{STEP_SKIP} whole periods after rrl")
 
 
 def test_too_few_periods_after_the_step(tmp_path):
-    write_step(tmp_path, edges=FIRST + 16)
+    write_step(tmp_path, edges=STEP_FIRST + 16)
     assert_no_figure(run_in_process("step", tmp_path), "after the step")
 
 

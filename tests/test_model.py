@@ -125,7 +125,7 @@ def test_garbled_output_fails(tmp_path, text, reason):
 
 def test_model_averages_the_transistor_window(tmp_path, monkeypatch):
     from model import bench, blocks
-    from test_measure_common import FIRST
+    from test_measure_common import COUNT, FIRST
     from test_measure_main import GAIN, write_main
 
     write_main(tmp_path)
@@ -139,6 +139,6 @@ def test_model_averages_the_transistor_window(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "simulate", lambda folder, deck: None)
     monkeypatch.setattr(simulate, "run", run)
     model_gain, transistor_gain = bench.compare(tmp_path, TYPICAL)
-    assert runs == [FIRST + 30]
-    assert model_gain == pytest.approx(FIRST + 14.5)
+    assert runs == [FIRST + COUNT]
+    assert model_gain == pytest.approx(FIRST + (COUNT - 1) / 2)
     assert transistor_gain == pytest.approx(GAIN, rel=1e-7)

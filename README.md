@@ -125,7 +125,8 @@ clk is a vdd-level CMOS clock of exactly 50% duty at 200 kHz. ref is a mid-suppl
 that the application provides, and the benches load out with 10 kOhm and 50 pF to it. rrl is a
 vdd-level CMOS input, high to run the ripple loop. Benches that run the clock hold rrl low
 through the operating point and the first period, raise it at 1.25 periods through 100 Ohm with
-a 5 ns edge, and average from 16 periods later. Benches that hold the clock hold rrl low, and
+a 5 ns edge, and average over 10 whole periods that begin 24 periods later (the step bench steps
+16 periods later). Benches that hold the clock hold rrl low, and
 the start-up bench ties it to vdd.
 
 ## Use
