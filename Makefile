@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-DRAWN := chopper input_stage divider output_stage class_ab_control bias ripple_loop core opamp
+DRAWN := chopper input_stage divider output_stage class_ab_control bias ripple_loop core opamp firmchop
 # merged netlists that hold the input pair, which get its n-well capacitance
-WELLS := input_stage core opamp
+WELLS := input_stage core opamp firmchop
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: setup layout extract layout-pictures typical test pytest pytest-quiet signoff $(SIGNOFF_RUNS) bench clean review-r1 review-r2 review-r6 review-r7 review-stress review-fault_model review-mismatch review-stretch review-d4 review-d5 review-d6 review-d7 review-states review-overshoot review-stopped review-coupling crossings characterise datasheet spectra ripple

@@ -11,7 +11,17 @@ vclk clkgen 0 {clkhold}
 rclk clkgen clk 100
 vrrl rrl 0 0
 
-xdut inp ref out clk rrl vdd 0 firmchop
+* The amplifier from its blocks, as opamp joins them, so that the deck holds the core's own
+* extraction rather than that of the drawn top cell.
+.subckt blocks inp inn out ref clk rrl vdd vss
+xbias vbp vbn vcp vcn vdd vss bias
+xcore inp inn out ref gp gn c1 c1n clk rrl vbp vbn vcp vcn vdd vss core
+xcontrol gp gn c1 c1n vbp vbn vdd vss class_ab_control
+xoutput gp gn out vdd vss output_stage
+.ends blocks
+
+xamp inp fb out ref clk rrl vdd 0 blocks
+xdivider out fb ref 0 divider
 
 rload out ref 10k
 cload out ref 50p

@@ -4,5 +4,4 @@
 .subckt firmchop inp ref out clk rrl vdd vss
 xamp inp fb out ref clk rrl vdd vss opamp
 xdivider out fb ref vss divider
-cw_fb fb vss 30f                                         ; estimated wire load
 .ends firmchop

@@ -470,3 +470,35 @@ supply ramp stopped at ff_cold near 1.4 V of supply with "timestep too small" at
 largest step at 1 us and at 2 us; at 0.2 us it runs at every corner (34.0 to 49.0 us of
 settling, bias_slow under 0.002%).
 
+
+Top cells
+---------
+
+gp and c1 leave the core at its top edge and the class-AB control sits below it, so their route
+must cross either clk, which leaves at the right edge, or inp and inn, which leave at the left.
+They go down the right channel and cross clk once at right angles, with a Metal4 plate on vss
+between the two, and the extraction of opamp gives gp and gn 0.021 fF of clock capacitance
+difference and inp and inn none. rrl runs in the bottom channel between the vbn and ref tracks
+and couples 5.6 fF to vbn and 5.9 fF to ref. It switches once after start-up, so that coupling
+does not reach the chopped offset.
+
+The first DRC of opamp found one Metal3 and one Metal4 pad under the 0.144 um2 minimum area,
+where a via stack passes through a layer without a wire on it (the vss tie of the clock plate
+and the core's out drop onto the Metal5 bus). Every such stack now puts 0.4 um pads on its
+middle layers. In firmchop the Via2 array of the ref strap overlapped the divider's own array in
+the ref tab, and 21 merged cuts failed V2.a. The strap's array now stops 0.5 um short of the
+divider's edge.
+
+Listing opamp and firmchop in signoff/core.toml for their DRC and LVS took the core away from
+core_cell, which instantiated firmchop and so held only the flat extraction of the top cell
+("the row is about core, and bench core_cell holds only firmchop"). The bench now builds the
+amplifier from its blocks as opamp joins them, as input_stage_cell does. In the model bench the
+extracted opamp and firmchop came with the run's netlist, while parents.spice defined them a
+second time from the schematics, and held.sp probed xdut.xamp.gp, which the flat extraction
+names xamp_gp. The bench now leaves out the parents that the netlist defines and reads the
+flat name.
+
+The schematic of opamp no longer holds estimated wire loads, because LVS refuses ideal elements
+and the extraction now holds the drawn wiring. Those on inp, clk, ref and rrl stood for wiring
+outside the delivered cell and were dropped, not moved into the benches, because the sources
+that drive those pins (1 kOhm, 100 Ohm or ideal) make 20 to 100 fF immaterial to every row.

@@ -6,7 +6,7 @@ by hand against the specification, the kit's model files and the sign-off comman
 fix that the plan carries and a test or run that covers it. The rows L1 and L2 cover the drawn
 core, M1 the real-number model, S1 the stretch row, and D4 to D7 the ripple-reduction loop,
 whose plan was reviewed the same way before it was built. The same review found D1 to D3, D8 to
-D10 and S2. D1, D2, D9 and D10 are fixed, D3 in part, and D8 and S2 not yet. Their rows say so
+D10 and S2. D1, D2, D3, D9 and D10 are fixed, and D8 and S2 not yet. Their rows say so
 and signoff/pending lists what is open.
 
 The runs are ``make review-r1``, ``make review-r2``, ``make review-r6``, ``make review-r7``,
@@ -339,7 +339,12 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
        on it. The core's own row core_function (closed-loop gain with the clock held
        high and low) gives 99.993 V/V at tt, and -0.017 V/V with the fold chopper's outputs
        swapped in a test copy of cells/core.spice (``signoff sim signoff/core.toml core_cell
-       --corner tt --schematic``).
+       --corner tt --schematic``). In the drawn opamp, ``tests/test_matching_opamp.py`` repeats
+       the pair sums on its extraction (largest 0.003 uV again) and holds the pairs that leave
+       the core to equal clock capacitance: inp and inn differ by under 0.0001 fF, gp and gn by
+       0.021 fF and c1 and c1n by 0.012 fF, against 0.1 fF, and clk crosses gp and c1 only over
+       a vss plate. A planted clk run down the right channel beside gp
+       (``tests/faults/opamp_clock_beside_gp.patch``) gives 65 fF and fails the test.
    * - D2
      - At ff_hot the clock drivers' phase nodes reach 3.66 V, above 3.3 V plus 10%.
      - medium
@@ -357,12 +362,16 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
      - medium
      - firmchop drawn as the top cell, fb taken at the units' terminals, wide symmetric buses.
      - A test of that resistance from the layout; DRC and LVS of firmchop.
-     - Partly covered. The divider is drawn with the fb bus taken at the units' terminals and
-       wide Metal2 to Metal4 buses tapped at the middle. ``tests/test_wires.py`` computes 0.68
-       Ohm of wire in its fb-to-ref leg at the kit's worst-case sheet and via resistances, and
-       fails on a ref bus narrowed to one Metal1 track (5.7 Ohm). firmchop and opamp are not
-       drawn, so the wiring from opamp and the ref pin to the divider is in no figure
-       (signoff/pending).
+     - Met. The divider is drawn with the fb bus taken at the units' terminals and wide Metal2
+       to Metal4 buses tapped at the middle, and firmchop is drawn as the top cell, with the
+       divider's ref tab taken straight to the ref port on 10 um of Metal2 and Metal3 and fb read
+       from the far end of its strap. ``tests/test_wires.py`` drives 1 A from the out port to the
+       ref port at the kit's worst-case sheet and via resistances and reads fb at the opamp's
+       inn: the 1 kOhm leg gains 0.306 Ohm of wire, and the whole wiring moves the gain by
+       +0.0185%, 48.8 Ohm of it in series with the 99 kOhm leg. The test fails on the divider's
+       ref bus narrowed to one Metal1 track (5.7 Ohm on the divider alone) and on the ref port
+       drawn at the far end of the 1 um branch to the opamp's ref (43.8 Ohm). firmchop passes
+       DRC and LVS in ``signoff run signoff/core.toml``.
    * - D8
      - model_agreement compares closed-loop dc gains, which the divider sets, so a model with gm1
        halved or Cc doubled still agrees; the model winds its gate up when the output clamps.

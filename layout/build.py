@@ -8,7 +8,7 @@ import os
 
 from draw import new_layout, picture, write
 
-CELLS = ["chopper", "input_stage", "divider", "output_stage", "class_ab_control", "bias", "ripple_loop", "core", "opamp"]
+CELLS = ["chopper", "input_stage", "divider", "output_stage", "class_ab_control", "bias", "ripple_loop", "core", "opamp", "firmchop"]
 
 
 def main():

@@ -1,6 +1,6 @@
 """Lists the wiring of some nets of a drawn cell as JSON, for layout/wires.py.
 
-$PYTHON_EXE layout/wire_shapes.py GDS CELL NET [NET ...] [--expand] [--shrink LAYER=NM ...]
+$PYTHON_EXE layout/wire_shapes.py GDS CELL NET [NET ...] [--expand] [--shrink LAYER=NM ...] [--window X1 Y1 X2 Y2]
 
 Boxes are in nm, per conductor and via layer, with their net; rppd units come with the nets and
 contact boxes of their two ends, labels with their net."""
@@ -82,6 +82,8 @@ def main():
     parser.add_argument("nets", nargs="+")
     parser.add_argument("--expand", action="store_true", help="add the unnamed nets reached through rppd units")
     parser.add_argument("--shrink", nargs="*", default=[], help="LAYER=NM: each edge of that metal moves in by NM")
+    parser.add_argument("--window", nargs=4, type=float, metavar=("X1", "Y1", "X2", "Y2"),
+                        help="list only the wiring and units inside this box, in um")
     arguments = parser.parse_args()
     shrink = {name: int(value) for name, _, value in (item.partition("=") for item in arguments.shrink)}
 
@@ -92,6 +94,12 @@ def main():
     if missing:
         raise SystemExit(f"no net labelled {', '.join(missing)} in {arguments.cell}")
     found = units(layout, cell, l2n, regions)
+    window = None
+    if arguments.window:
+        window = db.Region(db.Box(*(int(round(value * 1000)) for value in arguments.window)))
+        found = [unit for unit in found
+                 if all(not (window & db.Region(db.Box(*box))).is_empty() for end in unit["ends"]
+                        for box in end["contacts"])]
 
     # selected nets, grown through units into unnamed nets when asked
     selected = {named[name].cluster_id: named[name] for name in arguments.nets}
@@ -112,6 +120,8 @@ def main():
         listed = []
         for key, net in selected.items():
             shapes = l2n.shapes_of_net(net, regions[name], True)
+            if window is not None:
+                shapes = shapes & window
             if shrink.get(name):
                 shapes = shapes.merged().sized(-shrink[name])
             listed += [[key, *box] for box in boxes(shapes)]

@@ -48,10 +48,13 @@ class Resistance:
     nodes: int
 
 
-def geometry(gds, cell, nets, expand=False, delta=True):
+def geometry(gds, cell, nets, expand=False, delta=True, window=None):
     """The wiring of the nets of a cell, read by KLayout (see wire_shapes.py), each metal narrowed
-    by its worst-case line-width delta unless delta is false."""
+    by its worst-case line-width delta unless delta is false, and cut to a window (x1, y1, x2, y2)
+    in um if one is given."""
     command = [PYTHON, str(SHAPES), str(gds), cell, *nets] + ["--expand"] * expand
+    if window:
+        command += ["--window", *(str(value) for value in window)]
     if delta:
         command += ["--shrink"] + [f"{layer}={nanometres // 2}" for layer, nanometres in WIDTH_DELTA.items()]
     listed = subprocess.run(command, capture_output=True, text=True, timeout=600)
@@ -223,6 +226,30 @@ def resistance(shapes, a, b, unit_ohms=UNIT_OHMS, sense=None, step=STEP):
     else:
         ideal, _ = solve(unit_edges, [], len(keys), nets[0], nets[1], (nets[2], nets[3]))
     return Resistance(total, ideal, total - ideal, nodes)
+
+
+def leftmost(shapes, text):
+    """The label of that text nearest the left edge, as a terminal; in a flattened top cell the
+    ports at its left edge are those of the cell itself."""
+    found = [label for label in shapes["labels"] if label["text"] == text]
+    if not found:
+        raise ValueError(f"no label {text!r} on the chosen nets")
+    label = min(found, key=lambda label: label["x"])
+    return label["layer"], label["x"] / 1000, label["y"] / 1000
+
+
+def feedback(gds, cell, window):
+    """The feedback divider of a top cell with its wiring, for 1 A from the out port to the ref
+    port: the voltage from the opamp's inn to the ref port (the 1 kOhm leg as the loop sees it) and
+    from the out port to the ref port (the whole divider)."""
+    shapes = geometry(gds, cell, ["out", "fb", "ref"], expand=True, window=window)
+    out, ref, inn = (leftmost(shapes, text) for text in ("out", "ref", "inn"))
+    return resistance(shapes, out, ref, sense=(inn, ref)), resistance(shapes, out, ref)
+
+
+def gain_error(leg, divider):
+    """Relative change of the divider's gain that the wiring makes."""
+    return (divider.total / leg.total) / (divider.ideal / leg.ideal) - 1
 
 
 def label_net(shapes, terminal):

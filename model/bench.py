@@ -16,7 +16,7 @@ BLOCK_DECKS = ("first_stage.sp", "output_stage.sp", "divider.sp", "noise.sp")
 
 
 def parameters(folder, vdd):
-    blocks.simulate(folder, "held.sp")
+    blocks.simulate(folder, blocks.HELD)
     point = blocks.operating_point(folder)
     for deck in BLOCK_DECKS:
         blocks.simulate(folder, deck)

@@ -16,6 +16,8 @@ PARENTS = ("opamp", "firmchop")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TRANSISTOR_DECK = ROOT / "benches/main.sp"
 CELL_INCLUDE = ".include ../cells/firmchop.spice"
+HELD = "held.sp"
+HELD_PROBE = "xdut.xamp"
 
 
 def prepare(folder, header, netlist):
@@ -28,11 +30,21 @@ def prepare(folder, header, netlist):
         if Path(source).resolve() != (folder / name).resolve():
             shutil.copy(source, folder / name)
 
+    # a parent drawn and extracted comes in the run's netlist already, and a second definition
+    # would shadow it
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE))
     lines = []
     for parent in PARENTS:
+        if parent in defined:
+            continue
         lines += [line for line in (ROOT / "cells" / f"{parent}.spice").read_text().splitlines()
                   if not line.lower().startswith(".include")]
     (folder / "parents.spice").write_text("\n".join(lines) + "\n")
+
+    # an extracted firmchop is flat, where the opamp's gp is the net xamp_gp
+    if "firmchop" in defined:
+        held = (DECKS / HELD).read_text()
+        (folder / HELD).write_text(held.replace(f"{HELD_PROBE}.", f"{HELD_PROBE}_"))
 
     kit = os.environ.get("PDK_ROOT")
     if not kit:

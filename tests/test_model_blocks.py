@@ -118,6 +118,14 @@ def test_prepare_takes_the_run_files(tmp_path, monkeypatch):
     assert ".subckt firmchop" in (run / "parents.spice").read_text()
     assert (run / ".spiceinit").read_text().count("osdi ") == len(blocks.OSDI)
 
+    # extracted parents come with the run's netlist, so none is defined twice
+    (tmp_path / "netlist.sp").write_text(".subckt firmchop inp ref out clk rrl vdd vss\n.ends firmchop\n"
+                                         ".SUBCKT opamp inp inn out ref clk rrl vdd vss\n.ends opamp\n")
+    blocks.prepare(run, tmp_path / "header.sp", tmp_path / "netlist.sp")
+    assert ".subckt" not in (run / "parents.spice").read_text().lower()
+    held = (run / blocks.HELD).read_text()
+    assert "v(xdut.xamp_gp)" in held and "xdut.xamp." not in held
+
     (osdi / blocks.OSDI[0]).unlink()
     with pytest.raises(MeasureError, match=blocks.OSDI[0]):
         blocks.prepare(run, tmp_path / "header.sp", tmp_path / "netlist.sp")

@@ -10,6 +10,9 @@ sys.path.insert(0, str(ROOT / "layout"))
 import wires  # noqa: E402
 
 FB_LEG = 1.0  # Ohm of wire in the 1 kOhm leg, 0.1 % of gain
+WIRING_GAIN = 1e-3  # the gain's change from all of the divider's wiring, the same 0.1 %
+# the divider and the wiring between it and the opamp's left edge, in firmchop's um
+FIRMCHOP_WINDOW = (-213.0, -345.0, -140.0, 160.0)
 STRIP = """
 import klayout.db as db
 layout = db.Layout()
@@ -22,12 +25,12 @@ layout.write({path!r})
 """
 
 
-def build(layout, folder):
+def build(layout, folder, cell="divider"):
     assert shutil.which(PYTHON), f"no KLayout interpreter at {PYTHON}"
-    drawn = subprocess.run([PYTHON, str(layout / "build.py"), str(folder), "divider"], capture_output=True, text=True,
-                           timeout=120)
+    drawn = subprocess.run([PYTHON, str(layout / "build.py"), str(folder), cell], capture_output=True, text=True,
+                           timeout=300)
     assert drawn.returncode == 0, drawn.stderr
-    return folder / "divider.gds"
+    return folder / f"{cell}.gds"
 
 
 def fb_leg(gds):
@@ -62,4 +65,23 @@ def test_divider(tmp_path):
 def test_narrow_ref_bus_is_found(tmp_path):
     patched_copy(tmp_path, "divider_ref_bus_narrow.patch")
     leg = fb_leg(build(tmp_path / "layout", tmp_path / "gds"))
+    assert leg.wire > FB_LEG, f"{leg.wire:.3f} Ohm"
+
+
+def test_firmchop(tmp_path):
+    """The top cell's out, fb and ref wiring with the divider's own, as the loop sees it: 1 A from
+    the out port to the ref port, with fb read at the opamp's inn, which draws no current."""
+    leg, divider = wires.feedback(build(ROOT / "layout", tmp_path, "firmchop"), "firmchop", FIRMCHOP_WINDOW)
+    error = wires.gain_error(leg, divider)
+    print(f"1 kOhm leg: {leg.wire:.3f} Ohm of wire; whole divider: {divider.wire:.2f} Ohm of wire, "
+          f"{divider.wire - leg.wire:.2f} Ohm of it on the out side; gain {error * 100:+.4f} %")
+    assert leg.ideal == pytest.approx(1000.0)
+    assert divider.ideal == pytest.approx(100000.0)
+    assert leg.wire <= FB_LEG
+    assert abs(error) <= WIRING_GAIN
+
+
+def test_far_ref_port_is_found(tmp_path):
+    patched_copy(tmp_path, "firmchop_ref_port_far.patch")
+    leg, _ = wires.feedback(build(tmp_path / "layout", tmp_path / "gds", "firmchop"), "firmchop", FIRMCHOP_WINDOW)
     assert leg.wire > FB_LEG, f"{leg.wire:.3f} Ohm"

@@ -12,8 +12,9 @@ folding nodes that cancels the offset before it is modulated. The pin rrl enable
 
 Every block is drawn in klayout.db with the kit's PCells and simulated from its C-only extraction:
 the chopper, the input stage, the ripple loop, the core that joins them, the class-AB control,
-the output stage, the bias and the divider. opamp and firmchop, which join the blocks, are not
-drawn yet, so their wiring is a netlist with estimated loads. A real-number SystemVerilog model
+the output stage, the bias and the divider. opamp joins core, bias, control and output stage, and
+firmchop, the delivered cell, joins opamp and the divider, so the amplifier's benches run on the
+extraction of the whole top cell. A real-number SystemVerilog model
 takes its parameters from block simulations at each corner and carries the long records. The datasheet, doc/datasheet.rst, describes the IP for its
 users and holds every figure with the run that made it.
 
@@ -150,7 +151,7 @@ are the pytest suite and `signoff run` on every configuration in signoff/, side 
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws each drawn cell (chopper, input_stage, divider, output_stage, class_ab_control, bias, ripple_loop, core) into build/gds |
+| `make layout` | draws each drawn cell (chopper, input_stage, divider, output_stage, class_ab_control, bias, ripple_loop, core, opamp, firmchop) into build/gds |
 | `make extract` | extracts the drawn cells with `signoff extract`, merges their fingers into build/merged/ and adds the input pair's n-well capacitance |
 | `make layout-pictures` | writes a picture of each drawn cell to doc, such as doc/chopper.png |
 | `make bench BENCH=offset CORNER=ss_hot` | one bench at one corner |
@@ -183,8 +184,7 @@ stretch row ripple_goal, the ripple that a fast output step leaves, the stopped-
 taken after a transient because its operating point does not converge at the cold corners, the
 model's missing ripple loop, the characterisation tables, which predate the loop, a long run of
 the integrator's common-mode hold, and the row step_overshoot, which no wrong circuit tried so
-far fails. opamp and firmchop, which are not drawn yet, the wiring resistance of the top cell
-(D3) and the faults of the design review whose fixes are not built (D8 and S2) are listed as
+far fails. The faults of the design review whose fixes are not built (D8 and S2) are listed as
 well, and so is a CI run on 2 cores. Five runs of
 `.ci/run` in a fresh clone between commits 1150b94 and 5aac886 took 26 min 16 s to 28 min 16 s on
 8 cores (doc/design_review.rst, R6).
