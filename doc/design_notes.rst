@@ -500,5 +500,5 @@ flat name.
 
 The schematic of opamp no longer holds estimated wire loads, because LVS refuses ideal elements
 and the extraction now holds the drawn wiring. Those on inp, clk, ref and rrl stood for wiring
-outside the delivered cell and were dropped, not moved into the benches, because the sources
-that drive those pins (1 kOhm, 100 Ohm or ideal) make 20 to 100 fF immaterial to every row.
+outside the delivered cell and were dropped, not moved into the benches, which drive inp through
+1 kOhm, clk and rrl through 100 Ohm and ref from an ideal source.
