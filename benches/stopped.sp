@@ -12,8 +12,9 @@ vclk clk 0 {clkhold}
 * The operating point with rrl high does not converge at the cold corners, so each case
 * starts from the one with rrl low and reaches its own through 1 ms of transient. That
 * time does not hold the leakage walk of a missing clock-loss reset, which the operating
-* point would show as an integrator at a rail.
-vrrl rrlgen 0 pwl(0 0 10u 0 10.005u {vdd})
+* point would show as an integrator at a rail. rrl rises in 100 ns, because a 5 ns edge
+* stopped one draw with "timestep too small" at inp.
+vrrl rrlgen 0 pwl(0 0 10u 0 10.1u {vdd})
 rrrl rrlgen rrl 100
 
 xdut inp ref out clk rrl vdd 0 firmchop

@@ -523,3 +523,9 @@ The schematic of opamp no longer holds estimated wire loads, because LVS refuses
 and the extraction now holds the drawn wiring. Those on inp, clk, ref and rrl stood for wiring
 outside the delivered cell and were dropped, not moved into the benches, which drive inp through
 1 kOhm, clk and rrl through 100 Ohm and ref from an ideal source.
+
+With the whole top cell extracted, the first transient of the stopped-clock bench stopped at tt,
+draw 8, with "timestep too small" at inp at the 5 ns edge of rrl, 10 us into the run. 100 fF
+added on inp did not help, and an edge of 100 ns did. rrl now rises in 100 ns in that bench
+alone, and the nine other draws at tt end at the same values to ten digits, because the row
+reads the output 1 ms later.
