@@ -7,14 +7,16 @@ vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
 vsrc src ref {vin}
 rsrc src inp 1k
+* 1 pF of source and pin capacitance on inp: with the clock held, inp and the pair's gate
+* form a node of tens of fF, and rrl's edge then stopped some draws with "timestep too small"
+cinp inp 0 1p
 vclk clk 0 {clkhold}
 
 * The operating point with rrl high does not converge at the cold corners, so each case
 * starts from the one with rrl low and reaches its own through 1 ms of transient. That
 * time does not hold the leakage walk of a missing clock-loss reset, which the operating
-* point would show as an integrator at a rail. rrl rises in 100 ns, because a 5 ns edge
-* stopped one draw with "timestep too small" at inp.
-vrrl rrlgen 0 pwl(0 0 10u 0 10.1u {vdd})
+* point would show as an integrator at a rail.
+vrrl rrlgen 0 pwl(0 0 10u 0 10.005u {vdd})
 rrrl rrlgen rrl 100
 
 xdut inp ref out clk rrl vdd 0 firmchop

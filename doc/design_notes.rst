@@ -525,7 +525,12 @@ outside the delivered cell and were dropped, not moved into the benches, which d
 1 kOhm, clk and rrl through 100 Ohm and ref from an ideal source.
 
 With the whole top cell extracted, the first transient of the stopped-clock bench stopped at tt,
-draw 8, with "timestep too small" at inp at the 5 ns edge of rrl, 10 us into the run. 100 fF
-added on inp did not help, and an edge of 100 ns did. rrl now rises in 100 ns in that bench
-alone, and the nine other draws at tt end at the same values to ten digits, because the row
-reads the output 1 ms later.
+draw 8, with "timestep too small" at inp at the 5 ns edge of rrl, 10 us into the run. With the
+clock held, inp and the pair's gate behind the closed switch form a node of tens of fF, since
+opamp no longer carries the 100 fF of estimated wire load on inp. An edge of 100 ns cured that
+draw and stopped two at ff_cold in the next CI run, an edge of 1 us stopped three others at
+ff_cold, a step held at 20 ns for 2 us after the edge and 100 fF on inp each failed one of the
+six draws concerned. The bench now gives the bridge source 1 pF of source and pin capacitance on
+inp, with the 5 ns edge, and all 50 draws run (``signoff sim signoff/firmchop.toml stopped``).
+Where draws ran both ways they end within 1.2 uV of each other, because the row reads the output
+1 ms later.
