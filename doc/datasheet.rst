@@ -120,11 +120,10 @@ Electrical characteristics
 --------------------------
 
 The rows below are the specification's, followed by five rows of the project's own for the
-ripple loop. Every figure comes from ``signoff run signoff/firmchop.toml``, with the chopper and
-the input stage simulated from their C-only extraction and the class-AB control, output stage,
-bias, divider and ripple loop as schematics. The benches that run the clock raise rrl after the
-first period, and those that hold it keep rrl low. signoff
-calls such a run "on the schematic" because not every block is drawn. The noise row is an
+ripple loop. Every figure comes from ``signoff run signoff/firmchop.toml``, with the whole
+amplifier simulated from the C-only extraction of the drawn top cell firmchop (the loop bench
+from those of opamp and the divider). The benches that run the clock raise rrl after the first
+period, and those that hold it keep rrl low. The noise row is an
 estimate from ``.noise`` of the amplifier with the clock held in one phase, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
@@ -237,25 +236,25 @@ Typical curves
 .. figure:: loop.png
 
    Loop gain at gain 100 with the clock held high and low, tt and ff_cold, into 10 kOhm and
-   50 pF. Transistors with the extracted core, loop bench of ``signoff run
+   50 pF. Transistors with the extracted opamp and divider, loop bench of ``signoff run
    signoff/firmchop.toml``. Above 2 MHz the curve shows the loading of the injection point at
    fb, not a second crossover (see Exceptions).
 
 .. figure:: noise.png
 
    Input noise density with the clock held high at every corner, an estimate from ``.noise``.
-   Transistors with the extracted core, noise bench of ``signoff run signoff/firmchop.toml``.
+   Transistors with the extracted top cell, noise bench of ``signoff run signoff/firmchop.toml``.
 
 .. figure:: offset.png
 
    Residual input offset of 10 mismatch draws at each of five corners (the same 10 draws at every
    corner). Transistors with the
-   extracted core, offset bench of ``signoff run signoff/firmchop.toml``.
+   extracted top cell, offset bench of ``signoff run signoff/firmchop.toml``.
 
 .. figure:: startup.png
 
    Output after a 1 us supply ramp with the clock running and 1 mV at the input, tt and the
-   slowest corner. Transistors with the extracted core, startup bench of ``signoff run
+   slowest corner. Transistors with the extracted top cell, startup bench of ``signoff run
    signoff/firmchop.toml``.
 
 .. figure:: spectra.png
@@ -326,9 +325,9 @@ Ripple loop
    high.
 
 Ripple filtering
-   With rrl high the output carries at most about 1 mV of chop ripple at 200 kHz. With rrl low it
-   carries up to 56 mV peak to peak for the largest held offset of the draws (55.8 mV from the
-   model for -1499 uV, ff_hot, draw 5). An ADC whose decimation filter
+   With rrl high the output carries at most 1.65 mV peak to peak of chop ripple at 200 kHz (the
+   sign-off run, ff_cold, draw 2). With rrl low it carries up to 57 mV peak to peak for the
+   largest held offset of the draws (56.7 mV from the model for 1526 uV, ff_hot, draw 1). An ADC whose decimation filter
    averages over whole chop periods (a sinc filter with a notch at 200 kHz) removes either.
    Otherwise a first-order RC filter at 2 kHz reduces it by 40 dB. Sampling the output at a fixed
    phase of the clock turns the ripple into an offset of up to half its peak to peak, so it must
@@ -338,8 +337,8 @@ Ripple filtering
 Layout
 ------
 
-Every block but the bias is drawn by the scripts under layout/ with
-the kit's PCells, one module a cell. The input pair is a common-centroid quad ABBA ABBA ABBA ABBA
+Every block is drawn by the scripts under layout/ with the kit's PCells, one module a cell, and
+so are opamp and the delivered top cell firmchop. The input pair is a common-centroid quad ABBA ABBA ABBA ABBA
 with dummies in an n-well of its own on tail, inside a p+ guard ring on vss, the sinks are
 interdigitated in seven rows, and the chopper is mirror-symmetric. The cell core places the input
 chopper and the load chopper above the stage and the fold chopper to its left, each centred on the
@@ -358,9 +357,19 @@ ripple loop's capacitors are arrays of equal units, mirrored about its axis. In 
 control the floating pair, its copy and the diode-connected stack device of each loop stand in
 one row of single-finger diffusions, NMOS below and PMOS above, in the order stack, pair, copy,
 copy, pair, stack with the right half mirrored, so that all three share one centroid. gp and gn
-leave at the top edge and c1 and c1n at the bottom edge. ``signoff run signoff/core.toml`` signs
-every drawn cell off alone, with zero DRC errors, an LVS match and its function row at every
-corner.
+leave at the top edge and c1 and c1n at the bottom edge.
+
+opamp places the bias above the core and the class-AB control and the output stage below it,
+both mirrored so that c1 and c1n face the core and gp, gn and out face each other. The bias nets
+come down the left channel, gp and c1 down the right one, where they cross clk once at right
+angles over a plate on vss, and vdd and vss run on 13 um spines at the two edges. The pairs that
+leave the core see equal clock capacitance to within 0.021 fF (``tests/test_matching_opamp.py``).
+firmchop places the divider beside the opamp's inputs, takes its ref tab straight to the ref pin
+on 10 um of Metal2 and Metal3 and reads fb at the far end of the divider's strap. At the kit's
+worst-case sheet and via resistances its wiring adds 0.306 Ohm to the 1 kOhm leg and moves the
+gain by +0.0185% (``tests/test_wires.py``). ``signoff run signoff/core.toml`` signs every drawn
+cell off alone, with zero DRC errors and an LVS match, and the blocks with their function rows
+at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +398,15 @@ corner.
    * - class_ab_control
      - 131.4 x 40.4 um
      - 5307 um2
+   * - bias
+     - 504.6 x 77.7 um
+     - 39207 um2
+   * - opamp
+     - 534.9 x 707.7 um
+     - 378549 um2
+   * - firmchop
+     - 601.9 x 707.7 um
+     - 425965 um2
 
 .. figure:: input_stage.png
 
@@ -410,6 +428,10 @@ corner.
 .. figure:: class_ab_control.png
 
    The class-AB control as drawn (``make layout-pictures``).
+
+.. figure:: firmchop.png
+
+   firmchop as drawn, with the divider at the opamp's inputs (``make layout-pictures``).
 
 Exceptions
 ----------

@@ -102,9 +102,18 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met on 8 cores in the five runs since the changes below, by 1.7 to 3.7 minutes. Not run on 2
-       cores, where the 194 to 210 CPU min of those runs would take at least 97 to 105 minutes,
-       against the 100 of the fix (signoff/pending). 1.06 CPU s per chop period at 1e-4 and 1.55 at
+     - Met on 8 cores. With the whole amplifier drawn and extracted, ``.ci/run`` in a fresh clone
+       with an empty HOME took 28 min 38 s of wall time and 203 CPU min (commit 2592fae). Not run
+       on 2 cores, where those 203 CPU min would take at least 102 minutes, within the 120 of the
+       firmchop architecture's Benches section and above the 100 of this row's fix
+       (signoff/pending). The run at 9103254, with the core and the blocks drawn, took 31 min 52 s
+       and 228 CPU min, over the budget, and missed its start-up fault, which patched the bias
+       schematic alone. That fault is now planted in the drawn bias as well and rebuilds the
+       extraction, which lengthens it, and the main, gain and offset benches average 10 periods
+       that begin 24 periods after rrl instead of 30 from 16. That reads the offset closer to its
+       settled value and makes those runs 25%, 25% and 20% shorter (design notes). The run at
+       3d8a38c, with the top cell drawn, took 29 min 16 s and 206 CPU min. The earlier history
+       follows. 1.06 CPU s per chop period at 1e-4 and 1.55 at
        1e-5 (schematics, before the loop), offset 0.284 uV against 0.294 uV. With the drawn core
        extracted and its fingers merged, the model bench and both circuit faults, the whole of
        ``.ci/run`` in a fresh clone took 11 min 39 s of wall time and 75 CPU min on 8 cores (at
@@ -200,9 +209,9 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
        in y and lie 0.165 um apart in x, because each side has an odd 63 fingers. A gradient of 1 mV
        of threshold per mm along x then leaves 0.17 uV between the sinks, against 0.12 mV of
        random threshold sigma for each sink, sqrt(2) x 0.12 = 0.17 mV for their difference. The
-       chopper's four gates are mirror images about its axis. The offset row on the extracted core
-       gave at most OFFSET_L1 uV over 10 draws at each of five
-       corners (limit 25 uV). The test finds the planted quad fault (a 2.96 um centroid shift).
+       chopper's four gates are mirror images about its axis. The offset row on the extracted top cell
+       gave at most 2.93 uV (ss_hot, draw 8) over 10 draws at each of five corners (limit 25 uV),
+       in the CI run at 2592fae. The test finds the planted quad fault (a 2.96 um centroid shift).
    * - L2
      - One drain strip of the input quad drawn to the other folding node gives two ga fingers on
        f2. DRC passes and the offset bench cannot tell it from mismatch.

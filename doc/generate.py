@@ -536,8 +536,8 @@ def model(run, limits, report, run_text):
 
     table = [[f"{label} ({unit})" if unit else label, *(number(figures[corner][name], digits) for corner in corners)]
              for name, label, unit, digits in MODEL_FIGURES]
-    text = ("The model bench takes each parameter from a block simulation at the corner, with the chopper and the "
-            "input stage from their extraction, and runs the model and the whole amplifier on transistors with 1 mV "
+    text = ("The model bench takes each parameter from a block simulation of the extracted blocks at the corner, "
+            "and runs the model and the whole amplifier on transistors with 1 mV "
             f"at the input. Gains are averages over {COUNT} whole chop periods that begin {SKIP} whole "
             "periods after rrl rises.")
     lines = [comment(run_text, report), "", "Model parameters", "================", ""]

@@ -44,6 +44,21 @@ def patched_copy(folder, patch, trees=("layout",)):
     assert patched.returncode == 0, patched.stdout + patched.stderr
 
 
+def patched_extraction(folder, patch, cell, drawn=()):
+    """The extracted netlist of cell, drawn and extracted in a patched copy of layout/ and cells/."""
+    patched_copy(folder, patch, trees=("layout", "cells"))
+    (folder / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/core.limits.toml", folder / "signoff")
+
+    built = subprocess.run([PYTHON, "layout/build.py", "build/gds", *drawn], cwd=folder, capture_output=True,
+                           text=True, timeout=600)
+    assert built.returncode == 0, built.stderr
+    extracted = subprocess.run(["signoff", "extract", "layout/extract.toml", cell], cwd=folder,
+                               capture_output=True, text=True, timeout=900)
+    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+    return (folder / f"build/extracted/{cell}.spice").read_text()
+
+
 def select(found, kind, gate, nets):
     """The fingers of the one group of this type and gate whose source and drain nets include nets."""
     groups = {}

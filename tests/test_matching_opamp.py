@@ -1,9 +1,7 @@
 import re
-import shutil
-import subprocess
 
 from measure.coupling import HAND_BOUNDS, LIMIT_UV, capacitances, paired_sums, read_sensitivities, report
-from test_matching import PYTHON, ROOT, patched_copy
+from test_matching import ROOT, patched_extraction
 
 EXTRACTED = ROOT / "build/extracted/opamp.spice"
 SENSITIVITIES = ROOT / "tests/cases/pair_sensitivities.toml"
@@ -55,16 +53,6 @@ def test_pairs_leaving_the_core():
 
 
 def test_clock_beside_gp_is_found(tmp_path):
-    patched_copy(tmp_path, FAULT, trees=("layout", "cells"))
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff/core.limits.toml", tmp_path / "signoff")
-
-    drawn = subprocess.run([PYTHON, "layout/build.py", "build/gds", "opamp"], cwd=tmp_path, capture_output=True,
-                           text=True, timeout=600)
-    assert drawn.returncode == 0, drawn.stderr
-    extracted = subprocess.run(["signoff", "extract", "layout/extract.toml", "opamp"], cwd=tmp_path,
-                               capture_output=True, text=True, timeout=900)
-    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
-    problems, table = leaving_problems((tmp_path / "build/extracted/opamp.spice").read_text())
+    problems, table = leaving_problems(patched_extraction(tmp_path, FAULT, "opamp", drawn=("opamp",)))
     print(table)
     assert any(problem.startswith("gp/gn") for problem in problems), table

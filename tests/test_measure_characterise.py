@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from test_measure_common import (COUNT, ENABLE, FIRST, HALF_EDGE, PERIOD, assert_no_figure, chop_grid, chop_square,
+from test_measure_common import (ENABLE, FIRST, HALF_EDGE, PERIOD, assert_no_figure, chop_grid, chop_square,
                                  drop_column, enable, enable_corners, figures, garble, rising_times, run_command,
                                  run_in_process, write_record)
+
+from measure.benches import COUNT
 
 GAIN = 100.0
 EDGE_CHARGE = 0.1e-12

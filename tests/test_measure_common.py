@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.benches import COUNT, SKIP  # noqa: E402
+from measure.benches import SKIP  # noqa: E402
 from measure.averages import line_amplitude, period_average, window_average  # noqa: E402
 from measure.edges import first_edge_after, last_rise, rising_edges, settle_time, step_time  # noqa: E402
 from measure.records import read_record  # noqa: E402

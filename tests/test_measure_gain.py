@@ -1,8 +1,10 @@
 import pytest
 
-from test_measure_common import (COUNT, ENABLE, FIRST, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, enable,
+from test_measure_common import (ENABLE, FIRST, PERIOD, assert_no_figure, chop_grid, chop_square, drop_column, enable,
                                  enable_corners, figures, garble, rising_times, run_command, run_in_process,
                                  write_record)
+
+from measure.benches import COUNT
 
 GAIN = 100.4
 OUTPUT_OFFSET = 0.5e-3

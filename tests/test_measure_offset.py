@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from test_measure_common import (COUNT, ENABLE, FIRST, PERIOD, SKIP, assert_no_figure, chop_grid, chop_square, drop_column, enable,
-                                 enable_corners, figures, garble, rising_times, run_command, run_in_process,
-                                 steps, write_record)
+from test_measure_common import (ENABLE, FIRST, PERIOD, SKIP, assert_no_figure, chop_grid, chop_square,
+                                 drop_column, enable, enable_corners, figures, garble, rising_times, run_command,
+                                 run_in_process, steps, write_record)
+
+from measure.benches import COUNT
 
 GAIN = 97.0
 OFFSET = 12e-6
@@ -108,7 +110,8 @@ def test_dead_amplifier(tmp_path):
 
 def test_too_few_periods_after_rrl(tmp_path):
     write_offset(tmp_path, after=FIRST + COUNT - 1)
-    assert_no_figure(run_in_process("offset", tmp_path), f"{COUNT - 1} whole periods before the step from period {FIRST}")
+    reason = f"{COUNT - 1} whole periods before the step from period {FIRST}"
+    assert_no_figure(run_in_process("offset", tmp_path), reason)
 
 
 def test_later_rrl_leaves_too_few_periods(tmp_path):

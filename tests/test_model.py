@@ -125,7 +125,8 @@ def test_garbled_output_fails(tmp_path, text, reason):
 
 def test_model_averages_the_transistor_window(tmp_path, monkeypatch):
     from model import bench, blocks
-    from test_measure_common import COUNT, FIRST
+    from measure.benches import COUNT
+    from test_measure_common import FIRST
     from test_measure_main import GAIN, write_main
 
     write_main(tmp_path)
