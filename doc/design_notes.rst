@@ -534,3 +534,9 @@ six draws concerned. The bench now gives the bridge source 1 pF of source and pi
 inp, with the 5 ns edge, and all 50 draws run (``signoff sim signoff/firmchop.toml stopped``).
 Where draws ran both ways they end within 1.2 uV of each other, because the row reads the output
 1 ms later.
+
+opamp and firmchop got function rows of their own in signoff/core.toml, from one bench that
+holds both (closed-loop gain at gain 100 with the clock held high and low). At tt both give
+99.993 V/V, and a copy of the firmchop schematic with the divider's ref terminal on vss gives
+-0.003 V/V (``signoff sim signoff/core.toml top_cell --corner tt``, extracted and, for the
+copy, ``--schematic``).

@@ -107,6 +107,8 @@ opamp and firmchop), every function row met at every corner, and the five plante
 | bias_function (own), unit current | 1.8 to 4.8 uA | 2.02 uA | ss_cold | 2.02 to 4.37 uA | extracted layout |
 | bias_vcn (own) | 1.07 to 1.205 V | 1.076 V | ff_hot | 1.076 to 1.198 V | extracted layout |
 | bias_vcp (own) | 1.13 to 1.42 V | 1.152 V | ff_cold | 1.152 to 1.392 V | extracted layout |
+| opamp_function (own), closed-loop gain with the divider, clock held | 99 to 101 V/V | 99.993 V/V | tt | tt only: `signoff sim signoff/core.toml top_cell --corner tt`, not in that run | extracted layout |
+| firmchop_function (own), closed-loop gain, clock held | 99 to 101 V/V | 99.993 V/V | tt | tt only: `signoff sim signoff/core.toml top_cell --corner tt`, not in that run | extracted layout |
 
 The long records of the model run outside CI and read the parameters that the model bench left
 in build/signoff/firmchop. `make spectra` (16 s at tt with chopping on and off, run before the
