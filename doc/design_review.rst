@@ -102,11 +102,13 @@ was added and were not repeated with it. R4, R6 and R7 say what changed with it.
      - TSTEP of 20 ns, reltol 1e-4, the slow ramp with the clock held, faults on short benches.
      - ``make review-r6``: one offset sample at tt at reltol 1e-4 and 1e-5, with its CPU time.
        The wall time of a whole CI run.
-     - Met on 8 cores. With the whole amplifier drawn and extracted, ``.ci/run`` in a fresh clone
-       with an empty HOME took 28 min 38 s of wall time and 203 CPU min (commit 2592fae). Not run
-       on 2 cores, where those 203 CPU min would take at least 102 minutes, within the 120 of the
-       firmchop architecture's Benches section and above the 100 of this row's fix
-       (signoff/pending). The run at 9103254, with the core and the blocks drawn, took 31 min 52 s
+     - Not met. With the whole amplifier drawn and extracted, ``.ci/run`` in a fresh clone with
+       an empty HOME took 28 min 38 s of wall time and 203 CPU min (commit 2592fae), and 31 min
+       18 s and 222 CPU min (5326f09), whose amplifier benches are the same and whose cell
+       sign-off adds one bench of operating points, so the 30 minutes on 8 cores hold within the
+       load of the host only. Not run on 2 cores, where 203 to 222 CPU min would take at least
+       102 to 111 minutes, within the 120 of the firmchop architecture's Benches section and above
+       the 100 of this row's fix (signoff/pending). The run at 9103254, with the core and the blocks drawn, took 31 min 52 s
        and 228 CPU min, over the budget, and missed its start-up fault, which patched the bias
        schematic alone. That fault is now planted in the drawn bias as well and rebuilds the
        extraction, which lengthens it, and the main, gain and offset benches average 10 periods

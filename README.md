@@ -93,7 +93,8 @@ of ten draws at tt, at 3.16 to 5.24 mV, with the integrator's reset tied to vss 
 The drawn cells are signed off alone by `signoff run signoff/core.toml` in the same run, whose
 verdict was SIGNOFF PASS: zero DRC errors and an LVS match for all ten cells (the blocks, core,
 opamp and firmchop), every function row met at every corner, and the five planted faults caught
-(one by LVS, four by function rows).
+(one by LVS, four by function rows). The rows of opamp and firmchop were added after that run and
+come from the CI run at 5326f09 (SIGNOFF PASS on both configurations).
 
 | Row | Limit | Worst | At | Range | Source |
 |---|---|---|---|---|---|
@@ -107,8 +108,8 @@ opamp and firmchop), every function row met at every corner, and the five plante
 | bias_function (own), unit current | 1.8 to 4.8 uA | 2.02 uA | ss_cold | 2.02 to 4.37 uA | extracted layout |
 | bias_vcn (own) | 1.07 to 1.205 V | 1.076 V | ff_hot | 1.076 to 1.198 V | extracted layout |
 | bias_vcp (own) | 1.13 to 1.42 V | 1.152 V | ff_cold | 1.152 to 1.392 V | extracted layout |
-| opamp_function (own), closed-loop gain with the divider, clock held | 99 to 101 V/V | 99.993 V/V | tt | tt only: `signoff sim signoff/core.toml top_cell --corner tt`, not in that run | extracted layout |
-| firmchop_function (own), closed-loop gain, clock held | 99 to 101 V/V | 99.993 V/V | tt | tt only: `signoff sim signoff/core.toml top_cell --corner tt`, not in that run | extracted layout |
+| opamp_function (own), closed-loop gain with the divider, clock held | 99 to 101 V/V | 99.981 V/V | ss_hot | 99.981 to 99.994 V/V, CI run at 5326f09 | extracted layout |
+| firmchop_function (own), closed-loop gain, clock held | 99 to 101 V/V | 99.981 V/V | ss_hot | 99.981 to 99.994 V/V, CI run at 5326f09 | extracted layout |
 
 The long records of the model run outside CI and read the parameters that the model bench left
 in build/signoff/firmchop. `make spectra` (16 s at tt with chopping on and off, run before the
@@ -199,6 +200,7 @@ taken after a transient because its operating point does not converge at the col
 model's missing ripple loop, the characterisation tables, which predate the loop, a long run of
 the integrator's common-mode hold, and the row step_overshoot, which no wrong circuit tried so
 far fails. The faults of the design review whose fixes are not built (D8 and S2) are listed as
-well, and so is a CI run on 2 cores. The run of `.ci/run` in a fresh clone at commit 2592fae
-took 28 min 38 s of wall time and 203 CPU min on 8 cores, which is at least 102 minutes on 2
-cores (doc/design_review.rst, R6).
+well, and so are the CI time and a CI run on 2 cores. Runs of `.ci/run` in a fresh clone took
+28 min 38 s and 203 CPU min (commit 2592fae) and 31 min 18 s and 222 CPU min (5326f09, the same
+amplifier benches) on 8 cores, so the 30 minutes hold in one of the two, and the CPU time is at
+least 102 to 111 minutes on 2 cores (doc/design_review.rst, R6).
