@@ -60,7 +60,7 @@ ripple.
 |---|---|---|---|---|
 | function_typical, gain for 1 mV in | 98 to 102 V/V | 100.01 V/V | tt | extracted layout |
 | function, gain for 1 mV in | 98 to 102 V/V | 100.09 V/V | ff_cold | extracted layout |
-| offset, residual, 10 draws | -25 to 25 uV | 2.93 uV | ss_hot, draw 8 | extracted layout |
+| offset, residual, 10 draws at each of five corners | -25 to 25 uV | 2.93 uV | ss_hot, draw 8 | extracted layout |
 | noise at 200 kHz (estimate from .noise) | at most 22 nV/rtHz | 20.48 nV/rtHz | ss_hot | extracted layout |
 | gain_error, chopping | -1 to 1 % | -0.018 % | ff_hot | extracted layout |
 | phase_margin, loop held in one phase | at least 55 deg | 89.22 deg | ff_cold | extracted layout |
@@ -69,12 +69,12 @@ ripple.
 | swing_low at 3.0 V, into 10 kOhm | at most 150 mV | 44.1 mV | ss_hot | extracted layout |
 | supply_current, main bench | at most 250 uA | 185.6 uA | tt | extracted layout |
 | model_agreement, output for 1 mV in | -2 to 2 % | -0.085 % | ff_cold | model against extracted layout |
-| offset_stretch (stretch, gates nothing) | -5 to 5 uV | 2.93 uV, met | ss_hot, draw 8 | extracted layout |
-| ripple (own), loop running, 10 draws | at most 2.5 mV | 1.65 mV | ff_cold, draw 2 | extracted layout |
+| offset_stretch (stretch, gates nothing), 10 draws at each of five corners | -5 to 5 uV | 2.93 uV, met | ss_hot, draw 8 | extracted layout |
+| ripple (own), loop running, 10 draws at each of five corners | at most 2.5 mV | 1.65 mV | ff_cold, draw 2 | extracted layout |
 | ripple_goal (own, stretch, gates nothing) | at most 1 mV | 1.65 mV, missed by 14 of 50 values (10 draws at each of five corners) | ff_cold, draw 2 | extracted layout |
 | ripple_settle (own), main bench | 0 to 100 us | 43.8 us | ss_cold | extracted layout |
 | step_overshoot (own), chopped 1 mV step | 0 to 5 % | 0.0003 % | tt | extracted layout |
-| stopped_clock (own), clock held, rrl high, 10 draws | -3 to 3 mV | -1.53 mV | ff_hot, draw 1 | extracted layout |
+| stopped_clock (own), clock held, rrl high, 10 draws at each of five corners | -3 to 3 mV | -1.53 mV | ff_hot, draw 1 | extracted layout |
 
 The rows marked (own) are the project's, for the ripple loop, and their limits are the project's.
 The loop raised the supply current at tt by 6.2 uA, from the 178.7 uA of the sign-off run of
