@@ -188,9 +188,11 @@ rrl low its amplitude follows the held offset, 24 to 39 mV peak to peak per mill
 ripple loop senses the triangle through 4 pF from out, demodulates it with a fourth chopper,
 integrates it on 10 pF and feeds a correcting current into the folding nodes through Gm4, ahead
 of the fold chopper, so it cancels the held offset before it is modulated. The loop's unity-gain
-frequency lies between 6.5 and 10.8 kHz over the corners, and it settles in about 16 periods.
-With rrl high the ripple that remains follows the integrator's own offset and the sense
-chopper's charge mismatch, 2 Vos_int + dQ / Csense, and no longer the held offset.
+frequency lies between 6.5 and 10.8 kHz over the corners. Its settling follows the held offset
+that it must cancel: with about 1 mV, it takes 104 to 204 us to come within 10% of its final
+ripple (design review, D6), beyond the 100 us of row ripple_settle, which is taken without
+mismatch. With rrl high the ripple that remains follows the integrator's own offset and the
+sense chopper's charge mismatch, 2 Vos_int + dQ / Csense, and no longer the held offset.
 
 The table gives the largest ripple of 10 draws at each corner with rrl low and with rrl high,
 from ``make review-states`` on the schematics, in which each draw runs 31 periods with rrl low
@@ -299,8 +301,10 @@ Application notes
 Bridge connection
    The bridge's output goes to inp and its common mode should sit at mid-supply, where every
    figure of this datasheet is taken. ref must be driven from a low-impedance mid-supply
-   reference, because the divider's 1 kOhm leg and the load return to it. A bridge of up to
-   1 kOhm adds its own thermal noise to the figures above, which exclude the source.
+   reference, because the divider's 1 kOhm leg and the load return to it. Every figure is taken
+   with an ideal ref, and its source resistance adds to the 1 kOhm leg, lowering the gain by
+   about 0.1% an ohm. A bridge of up to 1 kOhm adds its own thermal noise to the figures above,
+   which exclude the source.
 
 Clock
    The clock must be a vdd-level CMOS clock of 200 kHz with 50% duty. A duty error d leaves 2d
@@ -315,14 +319,14 @@ Ripple loop
    rrl is a vdd-level CMOS input. High runs the ripple loop, low holds its integrator in reset
    with Gm4 at its balance point, where the amplifier behaves as one without the loop and Gm4
    still draws its bias and adds its noise. rrl may be tied to vdd. The integrator stays in
-   reset while the bias is starting, so the loop starts by itself after power-up and settles
-   within the figure of row ripple_settle once the output has left the rails. It also stays in
-   reset while the clock has stopped for more than about four periods and while the output
-   clips, so neither a lost clock nor an overload winds it up, and it acquires again from the
-   balance point afterwards. The loop's balance point is ref, so ref must sit at mid-supply
-   while rrl is high. With the clock held for a test, rrl should be low, because the loop then
-   has no dc operating point of its own; the clock-loss reset covers a clock held with rrl
-   high.
+   reset while the bias is starting, so the loop starts by itself after power-up once the output
+   has left the rails. With about 1 mV of held offset to cancel, it then takes 104 to 204 us to
+   come within 10% of its final ripple (design review, D6). It also stays in reset while the
+   clock has stopped for more than about four periods and while the output clips, so neither a
+   lost clock nor an overload winds it up, and it acquires again from the balance point
+   afterwards. The loop's balance point is ref, so ref must sit at mid-supply while rrl is high.
+   With the clock held for a test, rrl should be low, because the loop then has no dc operating
+   point of its own; the clock-loss reset covers a clock held with rrl high.
 
 Ripple filtering
    With rrl high the output carries at most 1.65 mV peak to peak of chop ripple at 200 kHz (the

@@ -72,7 +72,7 @@ ripple.
 | offset_stretch (stretch, gates nothing), 10 draws at each of five corners | -5 to 5 uV | 2.93 uV, met | ss_hot, draw 8 | extracted layout |
 | ripple (own), loop running, 10 draws at each of five corners | at most 2.5 mV | 1.65 mV | ff_cold, draw 2 | extracted layout |
 | ripple_goal (own, stretch, gates nothing) | at most 1 mV | 1.65 mV, missed by 14 of 50 values (10 draws at each of five corners) | ff_cold, draw 2 | extracted layout |
-| ripple_settle (own), main bench | 0 to 100 us | 43.8 us | ss_cold | extracted layout |
+| ripple_settle (own), main bench, without mismatch | 0 to 100 us | 43.8 us | ss_cold | extracted layout |
 | step_overshoot (own), chopped 1 mV step | 0 to 5 % | 0.0003 % | tt | extracted layout |
 | stopped_clock (own), clock held, rrl high, 10 draws at each of five corners | -3 to 3 mV | -1.53 mV | ff_hot, draw 1 | extracted layout |
 
