@@ -190,9 +190,9 @@ integrates it on 10 pF and feeds a correcting current into the folding nodes thr
 of the fold chopper, so it cancels the held offset before it is modulated. The loop's unity-gain
 frequency lies between 6.5 and 10.8 kHz over the corners. Its settling follows the held offset
 that it must cancel: with about 1 mV, it takes 104 to 204 us to come within 10% of its final
-ripple (design review, D6), beyond the 100 us of row ripple_settle, which is taken without
-mismatch. With rrl high the ripple that remains follows the integrator's own offset and the
-sense chopper's charge mismatch, 2 Vos_int + dQ / Csense, and no longer the held offset.
+ripple (design review, D6, schematics), beyond the 100 us of row ripple_settle, which is taken
+without mismatch. With rrl high the ripple that remains follows the integrator's own offset and
+the sense chopper's charge mismatch, 2 Vos_int + dQ / Csense, and no longer the held offset.
 
 The table gives the largest ripple of 10 draws at each corner with rrl low and with rrl high,
 from ``make review-states`` on the schematics, in which each draw runs 31 periods with rrl low
@@ -321,12 +321,12 @@ Ripple loop
    still draws its bias and adds its noise. rrl may be tied to vdd. The integrator stays in
    reset while the bias is starting, so the loop starts by itself after power-up once the output
    has left the rails. With about 1 mV of held offset to cancel, it then takes 104 to 204 us to
-   come within 10% of its final ripple (design review, D6). It also stays in reset while the
-   clock has stopped for more than about four periods and while the output clips, so neither a
-   lost clock nor an overload winds it up, and it acquires again from the balance point
-   afterwards. The loop's balance point is ref, so ref must sit at mid-supply while rrl is high.
-   With the clock held for a test, rrl should be low, because the loop then has no dc operating
-   point of its own; the clock-loss reset covers a clock held with rrl high.
+   come within 10% of its final ripple (design review, D6, schematics). It also stays in reset
+   while the clock has stopped for more than about four periods and while the output clips, so
+   neither a lost clock nor an overload winds it up, and it acquires again from the balance
+   point afterwards. The loop's balance point is ref, so ref must sit at mid-supply while rrl is
+   high. With the clock held for a test, rrl should be low, because the loop then has no dc
+   operating point of its own; the clock-loss reset covers a clock held with rrl high.
 
 Ripple filtering
    With rrl high the output carries at most 1.65 mV peak to peak of chop ripple at 200 kHz (the
