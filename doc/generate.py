@@ -436,9 +436,9 @@ def quiescent(run, limits, report, run_text):
             f"low, so that the ripple loop is in reset, over {offset_row['samples']} mismatch draws at each corner, "
             "the same draws at every corner. Chopping removes it, and what remains is the residual offset of the "
             "electrical characteristics. The held offset leaves a triangular ripple at 200 kHz on the output, which "
-            "the ripple loop reduces. The ripple column gives the output's peak to peak with the loop running, "
-            f"over the last {RIPPLE_PERIODS} whole periods before the offset bench's 1 mV step, and the "
-            "largest of the draws at each corner. The stopped-clock offset is the input offset of the stopped bench "
+            "the ripple loop reduces. The ripple column gives the output's peak to peak with the loop running, over "
+            f"the last {RIPPLE_PERIODS} whole periods before the offset bench's 1 mV step, and the largest of the "
+            "draws at each corner. The stopped-clock offset is the input offset of the stopped bench "
             "with the clock held high and then low and rrl high, the larger of the two, and its column gives the "
             f"sample nearest the limits of row {stopped_row['name']}.")
     lines = [comment(run_text, report), "", "Quiescent operation", "===================", ""]
@@ -491,14 +491,13 @@ def ripple_loop(run, limits, config, report, run_text):
     text = (f"The figures come from the run of ``signoff run {CONFIG}`` that gives the electrical characteristics, "
             f"{extraction_text(config, report)}, and {sampling}. The run seeds each draw alike at every corner, so "
             "a sample number stands for the same mismatch at each corner. The ripple is the output's peak to peak "
-            f"with the loop running, over the last {RIPPLE_PERIODS} whole periods before the offset "
-            "bench's 1 mV step, and the largest of the samples is given. The main bench, without mismatch, times the "
-            "loop's settling "
-            f"from rrl's rising edge until the ripple of every whole period stays within {RIPPLE_BAND:.0%} of its "
-            f"final value, the average of the last {SETTLE_PERIODS} periods. The overshoot is that of the per-period "
-            "output averages of the step bench after a chopped 1 mV step. The stopped-clock offset is the input "
-            "offset with the clock held high and then low and rrl high, the larger of the two, and the sample "
-            f"nearest the limits of row {stopped_row['name']} is given.")
+            f"with the loop running, over the last {RIPPLE_PERIODS} whole periods before the offset bench's 1 mV "
+            "step, and the largest of the samples is given. The main bench, without mismatch, times the loop's "
+            f"settling from rrl's rising edge until the ripple of every whole period stays within {RIPPLE_BAND:.0%} "
+            f"of its final value, the average of the last {SETTLE_PERIODS} periods. The overshoot is that of the "
+            "per-period output averages of the step bench after a chopped 1 mV step. The stopped-clock offset is "
+            "the input offset with the clock held high and then low and rrl high, the larger of the two, and the "
+            f"sample nearest the limits of row {stopped_row['name']} is given.")
     lines = [comment(run_text, report), "", "Ripple loop", "===========", ""]
     lines += wrap(text) + [""]
     lines += list_table(["Corner", "Ripple with the loop running, largest (mV peak to peak)", "Ripple settling (us)",
